@@ -1,0 +1,44 @@
+# Ranzo build, benches and checks
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/ranzo.toml
+CORNER ?= tt
+
+BENCHES := channel selftest offset gain_ratio noise settling stability startup edges
+
+.PHONY: all rtl test unit rtl-smoke signoff sim $(BENCHES) review-imbalance review-field clean
+
+all: rtl
+
+rtl: build/rtl/ranzo_ctrl.vvp
+
+build/rtl/ranzo_ctrl.vvp: rtl/ranzo_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/rtl/ctrl_smoke.vvp: rtl/ranzo_ctrl.sv tests/rtl/ctrl_smoke.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+rtl-smoke: build/rtl/ctrl_smoke.vvp
+	vvp -n $< | tee build/rtl/ctrl_smoke.log
+	grep -q '^1 passed, 0 failed' build/rtl/ctrl_smoke.log
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: rtl unit rtl-smoke signoff
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+# one conversion at the typical corner
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER) --at bfield_mt=10
+
+$(BENCHES): rtl
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+clean:
+	rm -rf build

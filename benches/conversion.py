@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Count plus integrator residue of a whole-channel run, read from the deck's wrdata file."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+FULL_SCALE_MT = 20.0
+
+COLUMNS = {
+    "vdd": "v(vdd)",
+    "supply_current": "i(vsupply)",
+    "ph2": "v(xdut.ph2)",
+    "stben": "v(xdut.stben)",
+    "irst": "v(xdut.irst)",
+    "decision": "v(xdut.d)",
+    "intp": "v(xdut.intp)",
+    "intn": "v(xdut.intn)",
+    "field": "v(bext)",
+    "done": "v(done)",
+}
+COUNT_COLUMNS = [f"v(count{bit})" for bit in range(13, -1, -1)]
+
+# sampling instants around a strobe
+RESIDUE_BEFORE_S = 1e-9
+DECISION_AFTER_S = 300e-9
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number") from None
+    if len(header) < 2 or not rows:
+        raise MeasurementError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasurementError(f"column {name} missing")
+    return table[name]
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal crosses threshold upward, interpolated."""
+    above = signal > threshold
+    starts = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = []
+    for index in starts:
+        fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return np.array(edges)
+
+
+def sample(time, signal, instants):
+    return np.interp(instants, time, signal)
+
+
+def strobes(table):
+    """Rising edges of phase 2 at which the comparator was strobed."""
+    time = table["time"]
+    half = 0.5 * float(np.median(column(table, COLUMNS["vdd"])))
+    edges = rising_edges(time, column(table, COLUMNS["ph2"]), half)
+    if edges.size == 0:
+        raise MeasurementError("phase 2 never rises")
+    enabled = sample(time, column(table, COLUMNS["stben"]), edges - RESIDUE_BEFORE_S) > half
+    return edges[enabled], half
+
+
+def bit_estimate(residues, decisions):
+    """Code from decisions (0 or 1) and the integrator at the strobes that bound them.
+
+    Over a bit the integrator moves by S - (2 d - 1) R, so the DAC step R and the signal S come
+    from the mean moves of the bits with each decision, and the code S / R from count plus residue.
+    """
+    residues = np.asarray(residues, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if residues.size != decisions.size + 1:
+        raise MeasurementError("need one more residue than decisions")
+    moves = np.diff(residues)
+    ones = moves[decisions == 1]
+    zeros = moves[decisions == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasurementError("the DAC step needs bits of both decisions")
+    step = 0.5 * (zeros.mean() - ones.mean())
+    if step <= 0:
+        raise MeasurementError(f"DAC step {step:.3e} V is not positive: the loop polarity is wrong")
+    signs = 2 * decisions - 1
+    code = (signs.sum() + (residues[-1] - residues[0]) / step) / decisions.size
+    return code, step
+
+
+def conversion(table, bits):
+    """Code of the first window of live bits, with its count, DAC step, power and field."""
+    time = table["time"]
+    edges, half = strobes(table)
+    irst = sample(time, column(table, COLUMNS["irst"]), edges + DECISION_AFTER_S) > half
+    live = np.nonzero(~irst)[0]
+    if live.size == 0:
+        raise MeasurementError("the integrator is never released")
+    first = live[0]
+    if edges.size < first + bits + 1:
+        raise MeasurementError(f"{edges.size - first - 1} live bits run, {bits} needed")
+    window = edges[first:first + bits + 1]
+    if np.any(irst[first:first + bits]):
+        raise MeasurementError("the integrator was shorted inside the window")
+
+    differential = column(table, COLUMNS["intp"]) - column(table, COLUMNS["intn"])
+    residues = sample(time, differential, window - RESIDUE_BEFORE_S)
+    decisions = (sample(time, column(table, COLUMNS["decision"]), window[:-1] + DECISION_AFTER_S) > half).astype(int)
+    code, step = bit_estimate(residues, decisions)
+
+    power = supply_power_mw(table, window[0], window[-1])
+    field = float(np.mean(column(table, COLUMNS["field"])))
+    return {
+        "code": code,
+        "count": int(decisions.sum()),
+        "dac_step_mv": step * 1e3,
+        "power_mw": power,
+        "field_mt": field,
+        "controller_count": controller_count(table, half),
+    }
+
+
+def supply_power_mw(table, start, stop):
+    """Mean power drawn from the supply source between two instants."""
+    time = table["time"]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("too few points to average the supply power")
+    power = -column(table, COLUMNS["vdd"])[inside] * column(table, COLUMNS["supply_current"])[inside]
+    return float(np.trapezoid(power, time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3)
+
+
+def controller_count(table, half):
+    """COUNT held at the end of the run, or None where the window never closed."""
+    if not np.any(column(table, COLUMNS["done"]) > half):
+        return None
+    value = 0
+    for name in COUNT_COLUMNS:
+        value = 2 * value + int(column(table, name)[-1] > half)
+    return value
+
+
+def figures(mode, result):
+    if mode == "channel":
+        expected = result["field_mt"] / FULL_SCALE_MT
+        return {
+            "error_pct": 100.0 * (result["code"] - expected),
+            "power_mw": result["power_mw"],
+        }
+    if mode == "selftest":
+        return {"error_pct": 100.0 * (result["code"] / 0.25 - 1.0)}
+    if mode == "offset":
+        return {"offset_ut": result["code"] * FULL_SCALE_MT * 1e3}
+    raise MeasurementError(f"unknown mode {mode}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["channel", "selftest", "offset"])
+    parser.add_argument("--bits", type=int, default=16)
+    parser.add_argument("--check-count", action="store_true",
+                        help="require the controller's COUNT to equal the count of the same bits")
+    parser.add_argument("--data", default=None, help="wrdata file (default: conversion.dat in SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "conversion.dat")
+    try:
+        table = read_table(path)
+        result = conversion(table, args.bits)
+        values = figures(args.mode, result)
+    except MeasurementError as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        return 1
+    print(f"* code {result['code']:.5f}, count {result['count']} of {args.bits}, "
+          f"DAC step {result['dac_step_mv']:.3f} mV, field {result['field_mt']:.2f} mT")
+    if args.check_count and result["controller_count"] != result["count"]:
+        print(f"conversion: COUNT reads {result['controller_count']}, the strobes give {result['count']}",
+              file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
