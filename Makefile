@@ -5,9 +5,9 @@ PYTHON ?= python3
 CONFIG := signoff/ranzo.toml
 CORNER ?= tt
 
-BENCHES := channel selftest offset gain_ratio noise settling stability startup edges
+BENCHES := channel selftest offset gain_ratio noise settling stability startup edges review_imbalance review_field
 
-.PHONY: all rtl test unit rtl-smoke signoff sim $(BENCHES) review-imbalance review-field clean
+.PHONY: all rtl test unit rtl-smoke signoff sim $(BENCHES) clean
 
 all: rtl
 

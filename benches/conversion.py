@@ -9,23 +9,25 @@ import numpy as np
 
 FULL_SCALE_MT = 20.0
 
+# vector names as wrdata writes them
 COLUMNS = {
-    "vdd": "v(vdd)",
-    "supply_current": "i(vsupply)",
-    "ph2": "v(xdut.ph2)",
-    "stben": "v(xdut.stben)",
-    "irst": "v(xdut.irst)",
-    "decision": "v(xdut.d)",
-    "intp": "v(xdut.intp)",
-    "intn": "v(xdut.intn)",
-    "field": "v(bext)",
-    "done": "v(done)",
+    "vdd": "vdd",
+    "supply_current": "vsupply#branch",
+    "ph2": "xdut.ph2",
+    "stben": "xdut.stben",
+    "irst": "xdut.irst",
+    "decision": "xdut.d",
+    "intp": "xdut.intp",
+    "intn": "xdut.intn",
+    "field": "bext",
+    "done": "done",
 }
-COUNT_COLUMNS = [f"v(count{bit})" for bit in range(13, -1, -1)]
+COUNT_COLUMNS = [f"count{bit}" for bit in range(13, -1, -1)]
 
-# sampling instants around a strobe
+# sampling instants around a strobe: the residue just before it, and the decision in the first
+# integration of the bit it feeds, after the controller has captured it at the rising edge of phase 1
 RESIDUE_BEFORE_S = 1e-9
-DECISION_AFTER_S = 300e-9
+DECISION_AFTER_S = 700e-9
 
 
 class MeasurementError(Exception):
@@ -56,7 +58,15 @@ def read_table(path):
         raise MeasurementError(f"{path}: values that are not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(header)}
+    # wrdata repeats the time scale where it writes it as a vector too
+    table = {}
+    for index, name in enumerate(header):
+        if name in table:
+            if name != "time":
+                raise MeasurementError(f"{path}: column {name} twice")
+            continue
+        table[name] = data[:, index]
+    return table
 
 
 def column(table, name):

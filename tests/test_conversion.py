@@ -40,16 +40,16 @@ def synthetic_table(code, bits, step=0.04, vdd=1.8, current=1.5e-3, dropped=1):
     count_bits = [(int(decisions[:bits].sum()) >> bit) & 1 for bit in range(13, -1, -1)]
     table = {
         "time": time,
-        "v(vdd)": np.full(time.size, vdd),
-        "i(vsupply)": np.full(time.size, -current),
-        "v(xdut.ph2)": ph2,
-        "v(xdut.stben)": stben,
-        "v(xdut.irst)": irst,
-        "v(xdut.d)": decision,
-        "v(xdut.intp)": 0.9 + differential / 2,
-        "v(xdut.intn)": 0.9 - differential / 2,
-        "v(bext)": np.full(time.size, 20.0 * code),
-        "v(done)": np.full(time.size, vdd),
+        "vdd": np.full(time.size, vdd),
+        "vsupply#branch": np.full(time.size, -current),
+        "xdut.ph2": ph2,
+        "xdut.stben": stben,
+        "xdut.irst": irst,
+        "xdut.d": decision,
+        "xdut.intp": 0.9 + differential / 2,
+        "xdut.intn": 0.9 - differential / 2,
+        "bext": np.full(time.size, 20.0 * code),
+        "done": np.full(time.size, vdd),
     }
     for name, value in zip(conversion.COUNT_COLUMNS, count_bits):
         table[name] = np.full(time.size, vdd * value)
@@ -128,7 +128,7 @@ def test_cli_prints_figures(tmp_path, capsys):
 
 def test_missing_column_fails(tmp_path):
     table = synthetic_table(0.5, 16)
-    del table["v(xdut.stben)"]
+    del table["xdut.stben"]
     path = tmp_path / "conversion.dat"
     write_table(path, table)
     assert conversion.main(["channel", "--data", str(path)]) == 1

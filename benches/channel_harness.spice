@@ -4,6 +4,29 @@
 * reset diagonal. The first bit after reset is dropped by the controller, so 128 live clocks run
 * from 11 us to 139 us.
 
+* Whole-channel runs take the default reltol and KLU, and their decks set xtrtol to 3, because
+* ngspice otherwise drops trtol to 1 for the controller's XSPICE devices and a run takes about
+* twice as long. At 7 the comparator latch could jump to its other state across a long step.
+.option reltol=1e-3 klu
+
+* blocks and bench models
+.include circuits/bias.spice
+.include circuits/clockgen.spice
+.include circuits/plate_source.spice
+.include circuits/spin_matrix.spice
+.include circuits/hbridge.spice
+.include circuits/ota_add.spice
+.include circuits/ota_sub.spice
+.include circuits/ota_int.spice
+.include circuits/adder.spice
+.include circuits/subtractor.spice
+.include circuits/integrator.spice
+.include circuits/comparator.spice
+.include circuits/ranzo.spice
+.include benches/hall_plate.spice
+.include benches/coil.spice
+.model ranzo_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ranzo_ctrl.vvp"]
+
 * supply
 VSUPPLY vdd 0 pwl(0 0 1u {vdd})
 
@@ -33,3 +56,8 @@ XCOIL2 c2a c2b bext bfield2 coil_segment sense=-1
 XDUT vdd 0 clk rst_n test wsel1 wsel0 p1a p1b p1c p1d p2a p2b p2c p2d icoil c1a c1b c2a c2b
 + bs bs_valid done ovr count13 count12 count11 count10 count9 count8 count7 count6 count5 count4
 + count3 count2 count1 count0 ranzo
+
+* nodes the conversion measurement reads
+.save v(vdd) i(vsupply) v(xdut.ph2) v(xdut.stben) v(xdut.irst) v(xdut.d) v(xdut.intp) v(xdut.intn)
++ v(bext) v(done) v(count13) v(count12) v(count11) v(count10) v(count9) v(count8) v(count7)
++ v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)

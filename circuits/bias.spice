@@ -1,0 +1,64 @@
+* Threshold-referenced bias with start-up, 10 uA references and VDD/2 references
+.subckt bias VDD VSS VBN VBP VBPC VCMI VCMO
+
+* core loop
+* MN1 holds its VGS across R1, so the loop current is VGS(MN1) / R1, about 10 uA. MN1 runs at a
+* density where its VGS no longer falls with temperature, which takes out part of R1's positive
+* coefficient. The poly sheet corner (14%) is then the main spread, and temperature adds about 9%
+* from -40 to 125 C.
+* MN2 is long so that it cannot pull more current than MN1 sinks with its gate near VDD. A short MN2
+* let the loop latch in a second state with MP4 in triode and ref near VDD.
+XMN1 sense ref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VGS near 1.0 V, where VGS / R1 drifts least
+XMN2 pgate sense VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak on purpose, see above
+XMP3 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA at the VBP density
+XMP4 ref pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feeds R1
+XMP5 sense pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load of MN1
+XR1 ref VSS VSS sky130_fd_pr__res_high_po_0p35 L=98 $ 99 kOhm, VGS(MN1) / 10 uA
+XCC sense VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ dominant pole of the loop
+C1 ref VSS 10f
+C2 pgate VSS 15f
+
+* start-up
+* With no current, ref sits at VSS, so kick is high and MS2 pulls pgate down until ref passes about
+* 0.6 V. In operation ref is near 1.0 V, MS1 holds kick at VSS and MS3 is well below threshold, so the
+* start-up draws no static current.
+XMS1 kick ref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down of kick
+XMS3 kick ref VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, long pull-up of kick
+XMS2 pgate kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, long so the release is gentle
+C4 kick VSS 2f
+
+* VBN output diode
+XMP6 VBN pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XMN6 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VBN definition
+XCN VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ holds VBN against gate kickback of the consumers
+
+* VBP output diode
+XMN7 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
+XMP7 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VBP definition
+XCP VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ holds VBP against gate kickback of the consumers
+
+* plate cascode gate
+* R2 carries the reference current, so its drop tracks 0.29 VGS(MN1) and sets the plate mirror's VDS
+* near 0.35 V at every corner. MP8 copies the plate cascode at 1/25 of its width and sees the same body bias.
+XR2 VDD cascode_source VSS sky130_fd_pr__res_high_po_0p35 L=35 $ 36 kOhm, 0.35 V at 10 uA
+XMP8 VBPC VBPC cascode_source VDD sky130_fd_pr__pfet_01v8 W=32 L=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1/25 of the plate cascode
+XMN8 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA sink
+XCB VBPC VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ holds the cascode gates while the spin matrix switches
+C3 cascode_source VSS 5f
+
+* common-mode references
+* Each reference is a 90 kOhm divider with 80 pF of MIM, so a 5 pF load precharged 50 mV away moves it
+* by under 3 mV. The dividers are separate to keep the integrator's charge off the OTA common mode.
+XRI1 VDD VCMI VSS sky130_fd_pr__res_high_po_0p35 L=9.8 $ 10 kOhm, 90 uA divider
+XRI2 VCMI VSS VSS sky130_fd_pr__res_high_po_0p35 L=9.8
+XCI1 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF each, 80 pF in all
+XCI2 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCI3 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCI4 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XRO1 VDD VCMO VSS sky130_fd_pr__res_high_po_0p35 L=9.8 $ 10 kOhm, 90 uA divider
+XRO2 VCMO VSS VSS sky130_fd_pr__res_high_po_0p35 L=9.8
+XCO1 VCMO VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCO2 VCMO VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCO3 VCMO VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCO4 VCMO VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+.ends bias
