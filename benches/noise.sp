@@ -40,13 +40,38 @@ XLADDN ADDN VCMI sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XLSUBP SUBP VCMI sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
 XLSUBN SUBN VCMI sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
 
+* Operating point of the nodes that only switching defines. In the amplify phase the summing
+* nodes, the joined bottom plates and the CMFB control node float, so a 1 TH inductor ties each to
+* the value the switched circuit settles to: summing nodes at VCMI with the differential DC
+* feedback that the sampling gives, bottom plates at the plate common mode, and the CMFB node at
+* the level its fixed capacitors hold for the output common mode. The inductors are open over
+* the noise band and make no noise.
+.subckt settled_op XP XN B1P B1N B2P B2N CMC OUTP OUTN VCMI VCMO VBN PCM
+BXP fxp 0 V = v(VCMI) - (v(OUTP) - v(OUTN)) / 2
+BXN fxn 0 V = v(VCMI) + (v(OUTP) - v(OUTN)) / 2
+LXP fxp XP 1e12
+LXN fxn XN 1e12
+LB1P PCM B1P 1e12
+LB1N PCM B1N 1e12
+LB2P PCM B2P 1e12
+LB2N PCM B2N 1e12
+BCM fcm 0 V = max(0.2, min(1.4, (v(OUTP) + v(OUTN)) / 2 - v(VCMO) + v(VBN)))
+LCM fcm CMC 1e12
+.ends settled_op
+XOPA XADD.xp XADD.xn XADD.b1p XADD.b1n XADD.b2p XADD.b2n XADD.x_ota.cmc ADDP ADDN VCMI VCMO VBN plate_cm settled_op
+XOPS XSUB.xp XSUB.xn XSUB.b1p XSUB.b1n XSUB.b2p XSUB.b2n XSUB.x_ota.cmc SUBP SUBN VCMI VCMO VBN plate_cm settled_op
+
 .control
 set num_threads=1
-* The summing nodes are held only by switch leakage in this phase, which sets the operating point
-* and the low-frequency noise. The sampled noise is taken from 100 kHz up, where the closed
-* amplifier's own noise lies; chopping removes what is below.
 op
-print v(addp) v(addn) v(subp) v(subn)
+let add_cm = (v(addp) + v(addn)) / 2
+let sub_cm = (v(subp) + v(subn)) / 2
+print add_cm sub_cm
+* an output common mode away from mid-rail means the operating point is not the amplify phase's
+if abs(add_cm - v(vcmo)) > 0.1 or abs(sub_cm - v(vcmo)) > 0.1
+  echo "noise: amplifier outputs at $&add_cm V and $&sub_cm V, not near VCMO"
+  quit 1
+end
 noise v(addp,addn) VPLATE dec 20 100k 10G
 setplot noise2
 let adder_out_v = onoise_total

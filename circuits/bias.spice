@@ -47,8 +47,9 @@ XCB VBPC VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ holds the cascode gates whil
 C3 cascode_source VSS 5f
 
 * common-mode references
-* Each reference is a 90 kOhm divider with 80 pF of MIM, so a 5 pF load precharged 50 mV away moves it
-* by under 3 mV. The dividers are separate to keep the integrator's charge off the OTA common mode.
+* Each reference is a 20 kOhm divider with 80 pF of MIM. The amplifiers' summing-node resets and
+* common-mode feedback draw charge every clock, and a 90 kOhm divider sagged by 100 mV under it in
+* the whole channel. The dividers are separate to keep the integrator's charge off the OTA common mode.
 XRI1 VDD VCMI VSS sky130_fd_pr__res_high_po_0p35 L=9.8 $ 10 kOhm, 90 uA divider
 XRI2 VCMI VSS VSS sky130_fd_pr__res_high_po_0p35 L=9.8
 XCI1 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF each, 80 pF in all
