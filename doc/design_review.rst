@@ -28,37 +28,40 @@ Findings of the plan review
      - A bit spans two spinning cycles (8 clocks) and the coil reverses once a cycle, so every
        term that c multiplies sums to zero inside a bit.
      - ``channel`` runs with the plates' sensitivities 2.5% above and below nominal at every
-       corner; ``make review-imbalance`` (S I apart by 3% at 10 mT) and ``make review-field``
-       (test mode with 10 mT outside). Results in the README.
+       corner; ``make review_imbalance`` (S I apart by 3% at 10 mT) gave +1.13% of full scale and
+       ``make review_field`` (test mode with 10 mT outside) +0.48% of the quarter-scale code, both
+       at tt on the schematic.
    * - 2
      - Amplifier output offsets ride on a leaky integrator: a +, -, +, - chop leaves excursions
        O, 0, O, 0 and a 66 dB integrator leaks about 410 uT, 1.3 mT at 3 sigma.
      - serious
      - Spin order 0, 90, 270, 180 degrees with chop and integrator chop +, -, -, +; ``ota_int``
        keeps 80 dB at ss_hot.
-     - ``offset`` with 12 mismatch samples; ``stability`` prints ``ota_int``'s DC gain at every
-       corner.
+     - ``offset`` with 12 mismatch samples: mean 151 uT, sigma 233 uT, so the row misses
+       (pending). ``stability`` prints ``ota_int``'s DC gain: 83.5 dB at tt, 81.1 dB at ss_hot.
    * - 3
      - The subtractor settles 2.3 times slower than the adder, so the gain ratio moves 1.4 to
        1.8%.
      - serious
      - Both amplifiers meet the same closed-loop time constant; the subtractor's first stage
        has about six times the adder's gm.
-     - ``gain_ratio`` at every corner; ``settling`` prints ``sub_settle_ns`` beside the adder.
+     - ``gain_ratio`` at every corner: -1.57% at ss_hot, so the row misses (pending).
+       ``settling`` prints the subtractor beside the adder: 351 ns against 157 ns at tt.
    * - 4
      - The adder's settling budget had no margin (566 ns at ss_hot with a 60 degree second
        pole).
      - serious
      - tau at most 40 ns at ss_hot and 25 ns at tt, second pole above 2 beta GBW.
-     - ``settling`` (row ``adder_settling``) at every corner; ``stability`` gives the
-       amplify-phase margins.
+     - ``settling`` (row ``adder_settling``): 157 ns at tt, 256 ns at ss_hot, 480 ns at ss_cold
+       and 489 ns at ff_cold (pending). ``stability`` gives the amplify-phase margins.
    * - 5
      - Controls changed on the edge that ends the phase using them, adding about 150 mT with
        the Hall sign at ss_cold.
      - serious
      - The controller is clocked from ``clockgen``: phase 1 controls change at the rising edge
        of phase 2 and the reverse, at least 5 ns from either end of the phase that uses them.
-     - ``make edges`` at every corner prints each control edge's margin (``min_margin_ns``).
+     - ``make edges`` prints each control edge's margin (``min_margin_ns``): 11.8 ns at tt,
+       14.5 at ss_hot, 16.2 at ss_cold and 9.5 at ff_cold, all above 5 ns.
    * - 6
      - The decision was captured on its own strobe edge, so a window's count was one bit off its
        residue.
@@ -66,7 +69,8 @@ Findings of the plan review
      - d is captured at the next rising edge of phase 1; a window counts the decisions of its
        own bits.
      - ``channel`` and ``selftest`` compare the controller's COUNT with the decisions read at
-       the strobes that bound the same bits and fail on any difference.
+       the strobes that bound the same bits and fail on any difference; they agree in every run
+       at tt.
    * - 7
      - A 32-bit test window cannot resolve 3% of the quarter-scale code.
      - moderate
@@ -78,13 +82,15 @@ Findings of the plan review
      - moderate
      - ICOIL is applied only with VDD in range and after reset; reset closes a diagonal in
        both bridges.
-     - ``startup`` prints ``icoil_margin_v`` (VDD minus V(ICOIL), least over the run).
+     - ``startup`` prints ``icoil_margin_v`` (VDD minus V(ICOIL), least over the run): at least
+       1.29 V at every corner.
    * - 9
      - Overload or a missing coil current winds the integrator up for several windows.
      - moderate
      - A long run of equal decisions raises OVR and shorts the integrator for one whole bit
        (see R1 and R3).
-     - The controller's bench on the model, overload then 10 mT: not built yet (pending).
+     - The Icarus smoke run drives an ideal loop past full scale and sees OVR rise. The controller's
+       bench on the model, overload then 10 mT, is not built yet (pending).
    * - 10
      - Twenty 8-minute whole-channel runs filled the CI budget.
      - moderate
@@ -96,7 +102,8 @@ Findings of the plan review
      - moderate
      - Budget restated at 165 uT; the stretch row prints as unmet until a quieter reference
        exists.
-     - ``noise``; the model's dynamic range is not built yet (pending).
+     - ``noise``: 206.2 uT rms at tt, an estimate from .noise plus kT/C, which misses 200
+       (pending). The model's dynamic range is not built yet (pending).
 
 Cases of the second reading
 ---------------------------
@@ -116,8 +123,9 @@ Cases of the second reading
      - serious
      - Overload no longer depends on WSEL: OVR rises and the integrator is shorted only after
        1024 equal decisions in a row.
-     - Fixed in the controller. The controller's bench at 19.5 mT with a 16-bit window on the
-       model is not built yet (pending).
+     - Fixed in the controller. The controller's smoke run in Icarus (``make rtl-smoke``) holds
+       an ideal loop at code 0.975 with 16-bit windows for 40 windows: 632 ones of 640 and no
+       OVR. The controller's own bench on the model is not built yet (pending).
    * - R2
      - The plan's bench plate put 1 kOhm from each contact to the centre, so the bias path was
        1 kOhm, not the required 4 kOhm; with the real plate an NMOS bias switch has under 0.6 V
@@ -132,8 +140,9 @@ Cases of the second reading
      - serious
      - The short lasts one whole bit, from one comparator strobe to the next, and the window
        starts after it.
-     - Fixed in the controller. Every whole-channel run starts from such a one-bit short;
-       a TEST entry with a 1 mV subtractor offset is not simulated yet (pending).
+     - Fixed in the controller. The Icarus smoke run checks that a TEST entry drops exactly eight
+       integrations in a row, and every whole-channel run starts from such a one-bit short. A
+       TEST entry with a 1 mV subtractor offset on transistors is not simulated yet (pending).
    * - R4
      - Identical bench plates let every row pass with the coil reversal broken.
      - serious

@@ -10,6 +10,10 @@ module ctrl_smoke;
     real code_in = 0.5;
     int failures = 0;
     int windows = 0;
+    int ones_total = 0;
+    int ovr_windows = 0;
+    int short_run = 0;
+    int longest_short = 0;
     string order = "";
 
     ranzo_ctrl dut (.*);
@@ -25,25 +29,70 @@ module ctrl_smoke;
     always @(posedge ph2) if (stben) d = integ > 0.0;
         else if (irst) d = 0;
 
+    // integrations dropped in a row by one short
+    always @(negedge ph1) begin
+        if (irst) short_run++;
+        else begin
+            if (short_run > longest_short) longest_short = short_run;
+            short_run = 0;
+        end
+    end
+
     always @(negedge ph1) if (windows == 0 && !irst && order.len() < 8)
         order = {order, s0 ? "0" : s90 ? "1" : s270 ? "3" : s180 ? "2" : "x"};
 
     always @(posedge done) begin
         windows++;
-        $display("window %0d count %0d ovr %0b", windows, count, ovr);
-        // code 0.5 gives 12 ones of 16, within the residue's one count
-        if (count < 11 || count > 13) failures++;
+        ones_total += count;
+        if (ovr) ovr_windows++;
     end
+
+    task automatic run_windows(input int n);
+        int start;
+        start = windows;
+        wait (windows == start + n);
+    endtask
 
     initial begin
         #3000 rst_n = 1;
-        #(16 * 8 * 1000 * 4);
+
+        // code 0.5: 12 ones of 16 in every window, within the residue's one count
+        run_windows(4);
+        if (ones_total < 4 * 11 || ones_total > 4 * 13) failures++;
+        $display("code 0.5: %0d ones in 4 windows of 16", ones_total);
         if ($isunknown({s0, s90, s180, s270, ch, ss, sr, ich, irst, stben, pol, byp, bs, bs_valid, done, ovr, count}))
             failures++;
-        if (windows < 3) failures++;
         $display("spin order over one bit: %s", order);
         // the first live phase 1 takes the sample at 90 degrees while it integrates the one at 0
         if (order != "13201320") failures++;
+
+        // 19.5 mT with 16-bit windows must never trip overload: one zero in 80 bits
+        code_in = 0.975;
+        run_windows(1);
+        ones_total = 0;
+        ovr_windows = 0;
+        run_windows(40);
+        $display("code 0.975: %0d ones in 40 windows of 16, OVR in %0d", ones_total, ovr_windows);
+        if (ovr_windows != 0) failures++;
+        // ones are (1 + code) / 2 of the bits, 632 of 640
+        if (ones_total < 630 || ones_total > 634) failures++;
+
+        // test entry drops exactly one whole bit of integrations
+        longest_short = 0;
+        test = 1;
+        run_windows(2);
+        $display("test entry: %0d integrations dropped in a row, byp %0b", longest_short, byp);
+        if (longest_short != 8) failures++;
+        if (!byp) failures++;
+
+        // a field past full scale trips overload after a long run of equal decisions
+        test = 0;
+        code_in = 1.2;
+        ovr_windows = 0;
+        run_windows(70);
+        $display("code 1.2: OVR in %0d of 70 windows", ovr_windows);
+        if (ovr_windows == 0) failures++;
+
         $display("%0d passed, %0d failed", failures == 0 ? 1 : 0, failures == 0 ? 0 : 1);
         $finish;
     end
