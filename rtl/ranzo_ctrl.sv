@@ -77,6 +77,7 @@ module ranzo_ctrl (
             pol           <= 1'b1;
             ss            <= 1'b1;
             sr            <= 1'b1;
+            ich           <= 1'b1;
             irst          <= 1'b1;
             byp           <= 1'b0;
             test_mode     <= 1'b0;
@@ -103,6 +104,7 @@ module ranzo_ctrl (
             // signs of the integration that carries the sample just taken
             ss <= test_mode ? ~(chop_sign(pos) ^ coil_sign(pos)) : chop_sign(pos);
             sr <= ~(chop_sign(pos) ^ coil_sign(pos));
+            ich <= chop_sign(pos);
 
             done <= 1'b0;
 
@@ -158,16 +160,12 @@ module ranzo_ctrl (
     always_ff @(posedge ph1 or negedge rst_n) begin
         if (!rst_n) begin
             stben    <= 1'b0;
-            ich      <= 1'b1;
             d_used   <= 1'b0;
             bs       <= 1'b0;
             bs_valid <= 1'b0;
         end else begin
             // strobe after the eighth integration of a bit
             stben <= (pos == 3'd0);
-
-            // the integration now starting carries the sample at pos - 1
-            ich <= chop_sign(pos - 3'd1);
 
             if (pos == 3'd1) begin
                 d_used   <= d;
