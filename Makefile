@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/ranzo.toml
 CORNER ?= tt
 
-BENCHES := channel selftest offset gain_ratio noise settling stability startup edges review_imbalance review_field
+BENCHES := channel selftest offset gain_ratio noise settling stability startup review_imbalance review_field
 
 .PHONY: all rtl test unit rtl-smoke signoff sim $(BENCHES) clean
 

@@ -59,5 +59,7 @@ XDUT vdd 0 clk rst_n test wsel1 wsel0 p1a p1b p1c p1d p2a p2b p2c p2d icoil c1a 
 
 * nodes the conversion measurement reads
 .save v(vdd) i(vsupply) v(xdut.ph2) v(xdut.stben) v(xdut.irst) v(xdut.d) v(xdut.intp) v(xdut.intn)
++ v(rst_n) v(xdut.ph1) v(xdut.ph1e) v(xdut.ph2e) v(xdut.s0) v(xdut.s90) v(xdut.s180) v(xdut.s270)
++ v(xdut.ch) v(xdut.ss) v(xdut.sr) v(xdut.ich) v(xdut.pol) v(xdut.byp)
 + v(bext) v(done) v(count13) v(count12) v(count11) v(count10) v(count9) v(count8) v(count7)
 + v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)

@@ -21,8 +21,19 @@ COLUMNS = {
     "intn": "xdut.intn",
     "field": "bext",
     "done": "done",
+    "rst_n": "rst_n",
 }
 COUNT_COLUMNS = [f"count{bit}" for bit in range(13, -1, -1)]
+
+# controls at the blocks' pins, by the phase that uses them; each must change only while that
+# phase and its early copy are both low
+PHASE_COLUMNS = {"ph1": ("xdut.ph1", "xdut.ph1e"), "ph2": ("xdut.ph2", "xdut.ph2e")}
+CONTROLS = {
+    "ph1": ["xdut.s0", "xdut.s90", "xdut.s180", "xdut.s270", "xdut.ch", "xdut.ss", "xdut.sr",
+            "xdut.ich", "xdut.irst", "xdut.pol", "xdut.byp", "xdut.d"],
+    "ph2": ["xdut.stben"],
+}
+EDGE_MARGIN_MIN_NS = 5.0
 
 # sampling instants around a strobe: the residue just before it, and the decision in the first
 # integration of the bit it feeds, after the controller has captured it at the rising edge of phase 1
@@ -84,6 +95,72 @@ def rising_edges(time, signal, threshold):
         fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
         edges.append(time[index] + fraction * (time[index + 1] - time[index]))
     return np.array(edges)
+
+
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)
+
+
+def crossings(time, signal, threshold):
+    return np.sort(np.concatenate([rising_edges(time, signal, threshold),
+                                   falling_edges(time, signal, threshold)]))
+
+
+def phase_intervals(time, signals, threshold):
+    """(start, end) of every interval in which any of the phase signals is high."""
+    high = np.zeros(time.size, dtype=float)
+    for signal in signals:
+        high = np.maximum(high, (signal > threshold).astype(float))
+    starts = rising_edges(time, high, 0.5)
+    ends = falling_edges(time, high, 0.5)
+    if starts.size == 0 or ends.size == 0:
+        raise MeasurementError("a phase never pulses")
+    if ends[0] < starts[0]:
+        starts = np.concatenate([[time[0]], starts])
+    if starts[-1] > ends[-1]:
+        ends = np.concatenate([ends, [time[-1]]])
+    return starts, ends
+
+
+def edge_margins(edges, starts, ends):
+    """Distance of each edge to the nearest phase boundary, negative inside a high interval."""
+    margins = []
+    for edge in edges:
+        inside = (starts <= edge) & (edge <= ends)
+        if np.any(inside):
+            index = np.nonzero(inside)[0][0]
+            margins.append(-min(edge - starts[index], ends[index] - edge))
+            continue
+        before = ends[ends < edge]
+        after = starts[starts > edge]
+        distances = []
+        if before.size:
+            distances.append(edge - before[-1])
+        if after.size:
+            distances.append(after[0] - edge)
+        margins.append(min(distances))
+    return np.array(margins)
+
+
+def control_margins(table):
+    """Least margin in ns of each control's edges after reset release, by control name."""
+    time = table["time"]
+    half = 0.5 * float(np.median(column(table, COLUMNS["vdd"])))
+    released = rising_edges(time, column(table, COLUMNS["rst_n"]), half)
+    if released.size == 0:
+        raise MeasurementError("reset is never released")
+    result = {}
+    for phase, controls in CONTROLS.items():
+        starts, ends = phase_intervals(time, [column(table, name) for name in PHASE_COLUMNS[phase]], half)
+        for name in controls:
+            edges = crossings(time, column(table, name), half)
+            edges = edges[edges > released[0]]
+            if edges.size == 0:
+                continue
+            result[name] = float(edge_margins(edges, starts, ends).min() * 1e9)
+    if not result:
+        raise MeasurementError("no control moves after reset release")
+    return result
 
 
 def sample(time, signal, instants):
@@ -203,6 +280,7 @@ def main(argv=None):
         table = read_table(path)
         result = conversion(table, args.bits)
         values = figures(args.mode, result)
+        margins = control_margins(table)
     except MeasurementError as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
@@ -212,8 +290,16 @@ def main(argv=None):
         print(f"conversion: COUNT reads {result['controller_count']}, the strobes give {result['count']}",
               file=sys.stderr)
         return 1
+    worst = min(margins, key=margins.get)
+    print("* least edge margin by control (ns): "
+          + ", ".join(f"{name.split('.')[-1]} {value:.1f}" for name, value in margins.items()))
+    values["edge_margin_ns"] = margins[worst]
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    if margins[worst] < EDGE_MARGIN_MIN_NS:
+        print(f"conversion: {worst} changes {margins[worst]:.2f} ns from the phase that uses it, "
+              f"under {EDGE_MARGIN_MIN_NS:g} ns", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -31,7 +31,7 @@ def synthetic_table(code, bits, step=0.04, vdd=1.8, current=1.5e-3, dropped=1):
     ph2 = np.where((clock > 0.505) & (clock < 0.995), vdd, 0.0)
     # the controller changes decision, residue and reset at the strobes, late in each bit
     segment = np.floor((time - 7.52e-6) / (8 * period)).astype(int) + 1
-    position = np.floor(((time - 0.5e-6) % (8 * period)) / period).astype(int)
+    position = np.floor(((time - 0.01e-6) % (8 * period)) / period).astype(int)
     stben = np.where(position == 7, vdd, 0.0)
     irst = np.where(segment < dropped, vdd, 0.0)
     live = np.clip(segment - dropped, 0, bits + 1)
@@ -53,7 +53,29 @@ def synthetic_table(code, bits, step=0.04, vdd=1.8, current=1.5e-3, dropped=1):
     }
     for name, value in zip(conversion.COUNT_COLUMNS, count_bits):
         table[name] = np.full(time.size, vdd * value)
+    add_phases_and_controls(table, vdd)
     return table
+
+
+def add_phases_and_controls(table, vdd, phase1_control_at=0.52, phase2_control_at=0.02):
+    """Phase 1 high from 5 to 490 ns of each microsecond, its early copy to 485 ns, phase 2 from
+    505 to 995 ns and its early copy to 990 ns. Phase 1 controls toggle once a clock at
+    phase1_control_at and phase 2 controls at phase2_control_at (fractions of the clock)."""
+    time = table["time"]
+    cycle = np.floor(time / 1e-6).astype(int)
+    clock = time / 1e-6 - cycle
+    table["rst_n"] = np.where(time > 1e-6, vdd, 0.0)
+    table["xdut.ph1"] = np.where((clock > 0.005) & (clock < 0.49), vdd, 0.0)
+    table["xdut.ph1e"] = np.where((clock > 0.005) & (clock < 0.485), vdd, 0.0)
+    table["xdut.ph2e"] = np.where((clock > 0.505) & (clock < 0.99), vdd, 0.0)
+    phase1_toggle = np.where(((cycle + (clock > phase1_control_at)) % 2) == 1, vdd, 0.0)
+    phase2_toggle = np.where(((cycle + (clock > phase2_control_at)) % 2) == 1, vdd, 0.0)
+    for name in conversion.CONTROLS["ph1"]:
+        if name not in table:
+            table[name] = phase1_toggle
+    for name in conversion.CONTROLS["ph2"]:
+        if name not in table:
+            table[name] = phase2_toggle
 
 
 def write_table(path, table):
@@ -138,3 +160,79 @@ def test_missing_column_fails(tmp_path):
 def test_bad_files_fail(name):
     with pytest.raises(conversion.MeasurementError):
         conversion.read_table(os.path.join(CASES, name))
+
+
+def test_count_mismatch_fails(tmp_path):
+    table = synthetic_table(0.5, 16)
+    table["count0"] = table["vdd"] - table["count0"]
+    path = tmp_path / "conversion.dat"
+    write_table(path, table)
+    assert conversion.main(["channel", "--check-count", "--data", str(path)]) == 1
+
+
+def test_short_inside_window_fails(tmp_path):
+    table = synthetic_table(0.5, 16)
+    time = table["time"]
+    table["xdut.irst"] = np.where((time > 40e-6) & (time < 48e-6), 1.8, table["xdut.irst"])
+    path = tmp_path / "conversion.dat"
+    write_table(path, table)
+    with pytest.raises(conversion.MeasurementError, match="shorted inside"):
+        conversion.conversion(conversion.read_table(str(path)), 16)
+    assert conversion.main(["channel", "--data", str(path)]) == 1
+
+
+def margin_table(phase1_control_at, phase2_control_at, step=0.1e-9):
+    time = np.arange(0, 6e-6, step)
+    table = {"time": time, "vdd": np.full(time.size, 1.8), "xdut.ph2": np.where(
+        ((time % 1e-6) > 0.505e-6) & ((time % 1e-6) < 0.995e-6), 1.8, 0.0)}
+    add_phases_and_controls(table, 1.8, phase1_control_at, phase2_control_at)
+    return table
+
+
+def test_edge_margins_known():
+    # phase 1 controls 30 ns after phase 1 falls, phase 2 controls 25 ns after phase 2 falls
+    margins = conversion.control_margins(margin_table(0.52, 0.02))
+    assert margins["xdut.s0"] == pytest.approx(30.0, abs=0.2)
+    assert margins["xdut.stben"] == pytest.approx(25.0, abs=0.2)
+
+
+def test_edge_margin_before_a_rising_phase():
+    # 3 ns before phase 1 rises: the margin counts to the next phase, not the last one
+    margins = conversion.control_margins(margin_table(0.002, 0.02))
+    assert margins["xdut.ich"] == pytest.approx(3.0, abs=0.2)
+
+
+def test_edge_inside_its_phase_is_negative():
+    # phase 1 controls moving on phase 1's own rising edge plus 2 ns
+    margins = conversion.control_margins(margin_table(0.007, 0.02))
+    assert margins["xdut.ss"] == pytest.approx(-2.0, abs=0.2)
+
+
+def test_early_copy_counts_as_its_phase():
+    # 487 ns lies after PH1E falls but before PH1 does
+    margins = conversion.control_margins(margin_table(0.487, 0.02))
+    assert margins["xdut.sr"] == pytest.approx(-3.0, abs=0.2)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_least_margin_is_taken_in_either_order(tmp_path, late_first):
+    table = synthetic_table(0.5, 16)
+    time = table["time"]
+    cycle = np.floor(time / 1e-6).astype(int)
+    clock = time / 1e-6 - cycle
+    tight = np.where(((cycle + (clock > 0.493)) % 2) == 1, 1.8, 0.0)
+    names = conversion.CONTROLS["ph1"][:2]
+    table[names[0 if late_first else 1]] = tight
+    path = tmp_path / "conversion.dat"
+    write_table(path, table)
+    assert conversion.main(["channel", "--data", str(path)]) == 1
+    margins = conversion.control_margins(conversion.read_table(str(path)))
+    assert min(margins.values()) == pytest.approx(3.0, abs=3.0)
+    assert min(margins, key=margins.get) == names[0 if late_first else 1]
+
+
+def test_missing_control_fails():
+    table = margin_table(0.52, 0.02)
+    del table["xdut.pol"]
+    with pytest.raises(conversion.MeasurementError, match="xdut.pol"):
+        conversion.control_margins(table)
