@@ -7,7 +7,7 @@ CORNER ?= tt
 
 BENCHES := channel selftest offset gain_ratio noise settling stability startup review_imbalance review_field
 
-.PHONY: all rtl test unit rtl-smoke signoff sim $(BENCHES) clean
+.PHONY: all rtl test unit rtl-smoke signoff sim sweep $(BENCHES) clean
 
 all: rtl
 
@@ -36,6 +36,12 @@ signoff: rtl
 # one conversion at the typical corner
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER) --at bfield_mt=10
+
+# transfer curve at the typical corner, outside CI
+SWEEP_FIELDS := -19,-14.25,-9.5,-4.75,0,4.75,9.5,14.25,19
+
+sweep: rtl
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at bfield_mt=$(SWEEP_FIELDS)
 
 $(BENCHES): rtl
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
