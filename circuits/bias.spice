@@ -1,4 +1,4 @@
-* Threshold-referenced bias with start-up, 10 uA references and VDD/2 references
+* Threshold-referenced bias with start-up, 10 uA references and the common-mode levels
 .subckt bias VDD VSS VBN VBP VBPC VCMI VCMO
 
 * core loop
@@ -47,19 +47,19 @@ XCB VBPC VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ holds the cascode gates whil
 C3 cascode_source VSS 5f
 
 * common-mode references
-* Each reference is a 20 kOhm divider with 80 pF of MIM. The amplifiers' summing-node resets and
-* common-mode feedback draw charge every clock, and a 90 kOhm divider sagged by 100 mV under it in
-* the whole channel. The dividers are separate to keep the integrator's charge off the OTA common mode.
-XRI1 VDD VCMI VSS sky130_fd_pr__res_high_po_0p35 L=9.8 $ 10 kOhm, 90 uA divider
-XRI2 VCMI VSS VSS sky130_fd_pr__res_high_po_0p35 L=9.8
-XCI1 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF each, 80 pF in all
+* Each level is a copy of the reference current into poly of the same kind as R1, so it reads as a
+* ratio times VGS(MN1) and does not follow VDD. Two copies (20 uA) keep the source resistance near
+* 22 kOhm, and 40 pF of MIM holds each level against the switch charge of a clock.
+XMP9 VCMI pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XMP10 VCMI pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XRI VCMI VSS VSS sky130_fd_pr__res_high_po_0p35 L=21.3 $ 0.45 V at 20 uA
+XCI1 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF each, 0.9 us with the poly
 XCI2 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XCI3 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XCI4 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XRO1 VDD VCMO VSS sky130_fd_pr__res_high_po_0p35 L=9.8 $ 10 kOhm, 90 uA divider
-XRO2 VCMO VSS VSS sky130_fd_pr__res_high_po_0p35 L=9.8
+XMP11 VCMO pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XMP12 VCMO pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XRO VCMO VSS VSS sky130_fd_pr__res_high_po_0p35 L=26.2 $ 0.55 V at 20 uA
 XCO1 VCMO VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 XCO2 VCMO VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XCO3 VCMO VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XCO4 VCMO VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+C5 VCMI VSS 20f
+C6 VCMO VSS 20f
 .ends bias
