@@ -48,15 +48,18 @@ C3 cascode_source VSS 5f
 
 * common-mode references
 * Each level is a copy of the reference current into poly of the same kind as R1, so it reads as a
-* ratio times VGS(MN1) and does not follow VDD. Two copies (20 uA) keep the source resistance near
-* 22 kOhm, and 40 pF of MIM holds each level against the switch charge of a clock.
-XMP9 VCMI pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-XMP10 VCMI pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-XRI VCMI VSS VSS sky130_fd_pr__res_high_po_0p35 L=21.3 $ 0.45 V at 20 uA
-XCI1 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF each, 0.9 us with the poly
+* ratio times VGS(MN1) and does not follow VDD. Tracking caps returned to VCMI leave a net charge
+* there every clock, so VCMI runs at 40 uA into 11 kOhm and VCMO at 20 uA. 40 pF of MIM on each
+* holds the clock's ripple.
+XMP9 VCMI pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA each
+XMP10 VCMI pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP13 VCMI pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP14 VCMI pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRI VCMI VSS VSS sky130_fd_pr__res_high_po_0p35 L=10.65 $ 0.45 V at 40 uA
+XCI1 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF each
 XCI2 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-XMP11 VCMO pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-XMP12 VCMO pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XMP11 VCMO pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA each
+XMP12 VCMO pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRO VCMO VSS VSS sky130_fd_pr__res_high_po_0p35 L=26.2 $ 0.55 V at 20 uA
 XCO1 VCMO VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 XCO2 VCMO VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
