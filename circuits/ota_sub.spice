@@ -128,14 +128,18 @@ xm_tail_cm_30 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 p
 
 * switched-capacitor common-mode feedback
 * The refresh caps join the outputs in PH1, so the amplify phase sees only the fixed caps.
-* In PH2 they are charged to VCMO - cmref. Every switch is one NMOS, as no node here is near VDD.
+* In PH2 they are charged to VCMO - cmref. The output-side switches take a PMOS beside the NMOS
+* because the outputs come out of the operating point or a supply ramp near VDD, where an NMOS
+* alone cannot pass them at ss_cold and the OTA stayed latched with its outputs high.
 x_cm_fix_p OUTP cmc sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93  ; 0.2 pF sense caps
 x_cm_fix_n OUTN cmc sky130_fd_pr__cap_mim_m3_1 w=9.93 l=9.93
 x_cm_div cmc VSS sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2  ; sets the common-mode loop gain
 x_cm_sw_p sa_p sb_p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; 1.0 pF refresh caps, five times the sense caps so that a wrong start is cleared in a few clocks
 x_cm_sw_n sa_n sb_n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xm_tr_op sa_p tr OUTP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_tr_op_p sa_p trb OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_tr_on sa_n tr OUTN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_tr_on_p sa_n trb OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_tr_cp sb_p tr cmc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_tr_cn sb_n tr cmc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_rf_op sa_p rf VCMO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -146,6 +150,8 @@ xm_rf_bn sb_n rf cmref VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 * phase buffers
 xm_buf_tr_n tr PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_buf_tr_p tr PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_buf_trb_n trb PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_buf_trb_p trb PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_buf_rf_n rf PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_buf_rf_p rf PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -51,15 +51,17 @@ xm_s2p_s b2p g_str IN2N VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.
 xm_s2p_c b2p g_chp IN2P VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * bottom plates joined and parked in PH2
-* The park node is a MIM reservoir that only ever meets the bottom plates, so it settles to the
-* plate common mode within a few clocks and draws no charge from VCMI or VCMO. It holds the
-* summing nodes' common mode while the OTA amplifies.
+* The park node is a 4 pF reservoir that is held at VCMO in PH1 and shares its charge with the
+* joined bottom plates in PH2, so they land between the plate common mode and VCMO in every clock
+* and the summing nodes' common mode is defined while the OTA amplifies. A floating reservoir
+* kept the charge of a bad clock and latched the amplifier at ss_cold.
 xm_b1 b1n g_amp b1p VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; carries the signal charge
 xm_b2 b2n g_amp b2p VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm_pk_b1n b1n g_amp park VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm_pk_b1p b1p g_amp park VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm_pk_b2n b2n g_amp park VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm_pk_b2p b2p g_amp park VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_pk_rst park g_ph1 VCMO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 x_cpark_1 park VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; 4 pF reservoir
 x_cpark_2 park VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 x_cpark_3 park VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
