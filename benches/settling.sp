@@ -1,95 +1,144 @@
-Ranzo settling: adder and subtractor outputs in the amplify phase
-.include circuits/bias.spice
-.include circuits/clockgen.spice
-.include circuits/ota_add.spice
-.include circuits/ota_sub.spice
+Ranzo settling: adder and subtractor in the amplify phase against the same netlist held there
 .include circuits/adder.spice
 .include circuits/subtractor.spice
 
-* Tight tolerances, because 0.01% of the subtractor's 1.35 mV output is 135 nV.
+* 0.01% of the subtractor's 1.35 mV output is 135 nV, so the tolerances are tight.
 .options reltol=1e-6 vntol=1e-10 abstol=1e-15
 
-.param vcm_plate=0.5
+* The plates step from -full scale to +full scale in the PH2 before the sample at 3.5 us, and the
+* amplify phase under test starts at 4 us. The clock stops low after its fourth pulse, so that
+* PH2 is held from there on.
+.param pulses=4
+.param plate_cm=0.6
 .param v1_before=-421u v2_before=-253u
 .param v1_after=421u v2_after=253u
-.param t_step=7.25u
+.param t_step=3.25u
 
-* integrator tracking load: a cap that follows the output in PH2 and is cleared in PH1
-.subckt track_load OUT VREF PH1 PH1B PH2E PH2EB VDD VSS w_unit=22.21 units=1
-xtn OUT PH2E top VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp OUT PH2EB top VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcn top PH1 VREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcp top PH1B VREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc top VREF sky130_fd_pr__cap_mim_m3_1 w={w_unit*sqrt(units)} l={w_unit*sqrt(units)}
-.ends track_load
+* integrator tracking load, one 1 pF unit per side
+* In PH1 the left plates are joined and the right plates sit at VCMI, where the integrator's
+* summing nodes hold them, so every amplify phase starts on empty capacitors.
+.subckt track_unit OUTP OUTN PH1 PH2 PH2E VCMI VSS
+xfollow_p OUTP PH2 left_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfollow_n OUTN PH2 left_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjoin left_p PH1 left_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcap_p left_p right_p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcap_n left_n right_n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xtrack_p right_p PH2E VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrack_n right_n PH2E VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsum_p right_p PH1 VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsum_n right_n PH1 VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_left_p left_p VSS 10f
+cw_left_n left_n VSS 10f
+cw_right_p right_p VSS 10f
+cw_right_n right_n VSS 10f
+.ends track_unit
 
-* supply, bias and clock
-vdd vdd 0 {vdd}
-xbias vdd 0 vbn vbp vbpc vcmi_bias vcmo_bias bias
-
-* The bias block's own VDD/2 references are slow to recover from the summing-node charge at
-* power-up, so the amplifiers take VCMI and VCMO from a 1 kOhm bench source here.
-vcmi_src vcmi_s 0 {vdd/2}
-rcmi vcmi_s vcmi 1k
-ccmi vcmi 0 80p
-vcmo_src vcmo_s 0 {vdd/2}
-rcmo vcmo_s vcmo 1k
-ccmo vcmo 0 20p
-vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-rclk clk_src clk 100
-xclock clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clockgen
-vch ch_src 0 {vdd}
-rch ch_src ch 1k
-
-* plate sense contacts, 2 kOhm and 0.5 pF each
-.subckt contact SRC OUT
-r SRC OUT 2k
+* plate sense contact, 2 kOhm and 0.5 pF
+.subckt contact SOURCE OUT
+r SOURCE OUT 2k
 c OUT 0 0.5p
 .ends contact
-v1p s1p 0 pwl(0 {vcm_plate+v1_before/2} {t_step} {vcm_plate+v1_before/2} {t_step+2n} {vcm_plate+v1_after/2})
-v1n s1n 0 pwl(0 {vcm_plate-v1_before/2} {t_step} {vcm_plate-v1_before/2} {t_step+2n} {vcm_plate-v1_after/2})
-v2p s2p 0 pwl(0 {vcm_plate+v2_before/2} {t_step} {vcm_plate+v2_before/2} {t_step+2n} {vcm_plate+v2_after/2})
-v2n s2n 0 pwl(0 {vcm_plate-v2_before/2} {t_step} {vcm_plate-v2_before/2} {t_step+2n} {vcm_plate-v2_after/2})
+
+* supply, bias, clock
+vdd vdd 0 {vdd}
+xbias vdd 0 vbn vbp vbpc vcmi vcmo bias
+vclk clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u {pulses})
+rclk clk_source clk 50
+xclock clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clockgen
+vch ch_source 0 {vdd}
+rch ch_source ch 1k
+cwch ch 0 20f
+
+* plates, one step between two samples
+v1p s1p 0 pwl(0 {plate_cm+v1_before/2} {t_step} {plate_cm+v1_before/2} {t_step+2n} {plate_cm+v1_after/2})
+v1n s1n 0 pwl(0 {plate_cm-v1_before/2} {t_step} {plate_cm-v1_before/2} {t_step+2n} {plate_cm-v1_after/2})
+v2p s2p 0 pwl(0 {plate_cm+v2_before/2} {t_step} {plate_cm+v2_before/2} {t_step+2n} {plate_cm+v2_after/2})
+v2n s2n 0 pwl(0 {plate_cm-v2_before/2} {t_step} {plate_cm-v2_before/2} {t_step+2n} {plate_cm-v2_after/2})
 xk1p s1p in1p contact
 xk1n s1n in1n contact
 xk2p s2p in2p contact
 xk2n s2n in2n contact
+cw_in1p in1p 0 30f
+cw_in1n in1n 0 30f
+cw_in2p in2p 0 30f
+cw_in2n in2n 0 30f
 
-* amplifiers on the same plate nodes
+* both amplifiers on the same plate nodes
 xadd in1p in1n in2p in2n addp addn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ch vcmi vcmo vbn vbp vdd 0 adder
 xsub in1p in1n in2p in2n subp subn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ch vcmi vcmo vbn vbp vdd 0 subtractor
+cw_addp addp 0 20f
+cw_addn addn 0 20f
+cw_subp subp 0 20f
+cw_subn subn 0 20f
 
-* integrator tracking caps, 1 pF per side on the adder and 4 pF on the subtractor
-xla_p addp vcmi ph1 ph1b ph2e ph2eb vdd 0 track_load units=1
-xla_n addn vcmi ph1 ph1b ph2e ph2eb vdd 0 track_load units=1
-xls_p subp vcmi ph1 ph1b ph2e ph2eb vdd 0 track_load units=4
-xls_n subn vcmi ph1 ph1b ph2e ph2eb vdd 0 track_load units=4
+* integrator loads: 1 pF per side on the adder, four units per side on the subtractor
+xload_add addp addn ph1 ph2 ph2e vcmi 0 track_unit
+xload_sub1 subp subn ph1 ph2 ph2e vcmi 0 track_unit
+xload_sub2 subp subn ph1 ph2 ph2e vcmi 0 track_unit
+xload_sub3 subp subn ph1 ph2 ph2e vcmi 0 track_unit
+xload_sub4 subp subn ph1 ph2 ph2e vcmi 0 track_unit
 
 .control
 set num_threads=1
-save addp addn subp subn ph2 ph2e vdd
-tran 0.5n 8.6u 7.6u
+save addp addn subp subn ph2 vdd
 
-* amplify phase after the step: PH2 rises at 8 us, the tracking caps let go at PH2E fall
+* Held run: it is the clocked circuit up to the end of the amplify phase under test, which
+* then goes on for 5 us to give the final value.
+tran 0.5n 9.1u 3.9u 2n
 let vhalf = v(vdd)[0]/2
 meas tran t_amp when v(ph2)=$&vhalf rise=1
-meas tran t_end when v(ph2e)=$&vhalf fall=1
-let t_final = t_end - 1n
-
+let t_final = t_amp + 5u
+let t_early = t_amp + 4u
+let t_450 = t_amp + 450n
+let t_held = t_amp + 50n
+meas tran ph2_held_min min v(ph2) from=$&t_held to=$&t_final
 let add_out = v(addp)-v(addn)
 let sub_out = v(subp)-v(subn)
 meas tran add_final find add_out at=$&t_final
 meas tran sub_final find sub_out at=$&t_final
-let add_err = abs(add_out-add_final)
-let sub_err = abs(sub_out-sub_final)
+meas tran add_early find add_out at=$&t_early
+meas tran sub_early find sub_out at=$&t_early
+meas tran add_450 find add_out at=$&t_450
+meas tran sub_450 find sub_out at=$&t_450
 let add_tol = 1e-4*abs(add_final)
 let sub_tol = 1e-4*abs(sub_final)
+let add_err = abs(add_out-add_final)
+let sub_err = abs(sub_out-sub_final)
 meas tran add_settled when add_err=$&add_tol cross=last from=$&t_amp to=$&t_final
 meas tran sub_settled when sub_err=$&sub_tol cross=last from=$&t_amp to=$&t_final
 
-let settle_ns = (add_settled - t_amp)*1e9
-let sub_settle_ns = (sub_settled - t_amp)*1e9
-echo "settle_ns = $&settle_ns"
-echo "sub_settle_ns = $&sub_settle_ns"
+* checks: the clock must stop, and the held outputs must be flat over the last microsecond
+let ok = 1
+if ph2_held_min < vhalf
+  echo "settling: PH2 fell in the held run, so the clock did not stop"
+  let ok = 0
+end
+if abs(add_early-add_final) > 0.1*add_tol or abs(sub_early-sub_final) > 0.1*sub_tol
+  echo "settling: the held outputs still move between 4 us and 5 us, so there is no final value"
+  let ok = 0
+end
+if abs(add_final) < 4m or abs(sub_final) < 1m
+  echo "settling: final outputs $&add_final V and $&sub_final V are not the stepped inputs times 8"
+  let ok = 0
+end
+
+if ok > 0
+  let settle_ns = (add_settled - t_amp)*1e9
+  let sub_settle_ns = (sub_settled - t_amp)*1e9
+  let error_450_pct = 100*(add_450 - add_final)/add_final
+  let sub_error_450_pct = 100*(sub_450 - sub_final)/sub_final
+  echo "settle_ns = $&settle_ns"
+  echo "sub_settle_ns = $&sub_settle_ns"
+  echo "error_450_pct = $&error_450_pct"
+  echo "sub_error_450_pct = $&sub_error_450_pct"
+end
+let add_final_mv = 1e3*add_final
+let sub_final_mv = 1e3*sub_final
+let add_drift_uv = 1e6*(add_final-add_early)
+let sub_drift_uv = 1e6*(sub_final-sub_early)
+echo "add_final_mv = $&add_final_mv"
+echo "sub_final_mv = $&sub_final_mv"
+echo "add_drift_uv = $&add_drift_uv"
+echo "sub_drift_uv = $&sub_drift_uv"
 .endc
 .end
