@@ -21,8 +21,9 @@ PHASES = {"ph1": 1, "ph2": 0}
 # differential loop is open there. Every other loop must cross unity.
 MAY_BE_OPEN = {("add", "ph1", "dm"), ("sub", "ph1", "dm")}
 
-# The clocked run ends in PH1 of the last clock. Each phase is taken 20 ns before its CLK edge, where
-# every node has settled within the phase, and the held circuit is pinned there.
+# The clocked run ends in PH1 of the last clock. Each phase is taken 20 ns before the CLK edge
+# that ends it, where every node has settled within the phase, and the held circuit is pinned
+# there. The present integrator needs more than 12 clocks to bring its outputs to VCMO.
 CLOCKS = 20
 T_PH2 = CLOCKS * 1e-6 - 0.52e-6
 T_PH1 = CLOCKS * 1e-6 - 0.02e-6
@@ -293,9 +294,9 @@ def complex_column(columns, data, name):
 
 # --- decks ---------------------------------------------------------------------------------
 
-def bench_netlist(header, netlist, copies, clock):
-    """The held chain: bias, clockgen, plates, adder, subtractor, integrator and comparator."""
-    includes = "\n".join(f".include {path}" for path in copies)
+def bench_netlist(header, netlist, blocks, clock):
+    """The chain under test: bias, clockgen, plates, adder, subtractor, integrator and comparator."""
+    includes = "\n".join(f".include {path}" for path in blocks)
     return f"""* Ranzo stability bench
 .include {header}
 .include {netlist}
@@ -507,9 +508,9 @@ def main():
     probed = os.path.join(folder, "cells_probed.spice")
     with open(probed, "w") as handle:
         handle.write(cells)
-    copies = [os.path.join(root, "circuits", f"{block}.spice") for block, _, _, _ in BLOCKS]
+    blocks = [os.path.join(root, "circuits", f"{block}.spice") for block, _, _, _ in BLOCKS]
 
-    clocked = bench_netlist(header, probed, copies, CLOCK)
+    clocked = bench_netlist(header, probed, blocks, CLOCK)
     run(os.path.join(folder, "clocked.sp"), transient_deck(clocked), folder)
 
     figures = {}
@@ -536,7 +537,7 @@ def main():
                 "in_p": f"v({outputs[0]})", "in_n": f"v({outputs[1]})",
             }
             vector_sets.append((f"{phase}_{name}", ota, " ".join(ota_vectors[name].values())))
-        held = bench_netlist(header, probed, copies, f"dc {{{level}*vdd}}")
+        held = bench_netlist(header, probed, blocks, f"dc {{{level}*vdd}}")
         held = held.replace("virst irst_source 0 pwl(0 {vdd} 2.2u {vdd} 2.202u 0)", "virst irst_source 0 0")
         run(os.path.join(folder, f"held_{phase}.sp"), ac_deck(held, pins(values, skip), vector_sets), folder)
 
