@@ -1,0 +1,9 @@
+# Gain ratio on settled cycles
+
+The gain ratio bench drives the two bench plates through `plate_source` and `spin_matrix` with the spin and chop controls stepping once a clock, and takes each gain from the chop-signed outputs of whole spinning cycles at two fields. Two effects of the present circuits shaped its timing.
+
+The operating point of the chain does not converge (ngspice falls back to its transient operating point), and the run starts with the amplifier outputs near 10 mV. In a scratch run at tt the adder's output common mode reached 0.835 V at 4.5 us and 0.907 V at 8.5 us, and VCMI came down from 1.001 V at 1.5 us to 0.905 V at 8.5 us. With two clocks of warm-up the gains therefore depended on the start and not on the circuit: 127.06 and 125.03 uV/mT (ratio 1.01625) at reltol 1e-6, against 121.59 and 118.67 uV/mT (ratio 1.02461) at reltol 1e-5 and 1.02460 at 1e-4, whose starts were alike. Tolerance alone moved the ratio by less than 1e-5, so the bench runs at the project's reltol of 1e-4 with 5 ns steps at most (2 ns gave the same gains to 0.002% and took 20% longer).
+
+A sample also keeps about 1% of the sample before it. With field B right after field A, the first adder sample of the next A cycle read 61 uV off its settled value out of a 5 mV step, and the gain from the A cycles before and after the B cycle moved by 0.16% (adder) and 0.45% (subtractor). Each measured cycle now follows a whole cycle at its own field.
+
+With eight warm-up clocks the first A cycle still read 0.43% below the last one at tt (2.497 against 2.508 mV demodulated), so the bench warms up for 16 clocks and measures A, B and A again, with a cycle at the new field before each. The two A cycles must give gains within 0.05% of each other, or the bench fails.
