@@ -236,21 +236,28 @@ def cycle_mean(figures, name, first):
     return demodulated_mean([figures[f"{name}_{first + k}"] for k in range(4)], first)
 
 
+BRANCHES = (("add", lambda a, b: a + b), ("sub", lambda a, b: a - b))
+
+
+def branch_gain(figures, name, combine):
+    """Gain of one amplifier in uV/mT, and its change in percent from the first A cycle to the second."""
+    step = combine(*FIELD_A) - combine(*FIELD_B)
+    middle = cycle_mean(figures, name, START_B)
+    before = 1e6 * (cycle_mean(figures, name, START_A) - middle) / step
+    after = 1e6 * (cycle_mean(figures, name, START_A2) - middle) / step
+    return (before + after) / 2, 100 * (after / before - 1)
+
+
 def gains(figures):
     """Adder and subtractor gains in uV per mT of the plates' sum and difference.
 
     Each gain is taken from the A cycles on both sides of the B cycle, and the two must agree.
     """
     result = []
-    for name, combine in (("add", lambda a, b: a + b), ("sub", lambda a, b: a - b)):
-        step = combine(*FIELD_A) - combine(*FIELD_B)
-        middle = cycle_mean(figures, name, START_B)
-        before = 1e6 * (cycle_mean(figures, name, START_A) - middle) / step
-        after = 1e6 * (cycle_mean(figures, name, START_A2) - middle) / step
-        drift = 100 * (after / before - 1)
+    for name, combine in BRANCHES:
+        value, drift = branch_gain(figures, name, combine)
         if abs(drift) > DRIFT_LIMIT_PCT:
             raise ValueError(f"{name} gain moves by {drift:.3f}% from one cycle to the next")
-        value = (before + after) / 2
         if not GAIN_RANGE[0] < abs(value) / NOMINAL_GAIN_UV_PER_MT < GAIN_RANGE[1]:
             raise ValueError(f"{name} gain {value:.4g} uV/mT is far from {NOMINAL_GAIN_UV_PER_MT:.4g}")
         result.append(value)
@@ -294,8 +301,12 @@ def main():
     if not same:
         reference_deck = os.path.join(folder, "reference.sp")
         reference_run = start(reference_deck, deck(reference_path, netlist, root), folder)
-    corner = gains(finish(corner_run, corner_deck))
+    corner_figures = finish(corner_run, corner_deck)
+    corner = gains(corner_figures)
     typical = corner if same else gains(finish(reference_run, reference_deck))
+
+    for name, combine in BRANCHES:
+        print(f"{name}_drift_pct = {branch_gain(corner_figures, name, combine)[1]:.4f}")
 
     print(f"add_gain_uv_per_mt = {corner[0]:.6g}")
     print(f"sub_gain_uv_per_mt = {corner[1]:.6g}")
