@@ -13,15 +13,16 @@ CHOP = [1, -1, -1, 1]
 # The first 16 clocks let the bias references and the amplifiers' common mode settle from the
 # operating point. The gains come from cycles at field A, B and A again, and each of them
 # follows a whole cycle at its own field, because a sample keeps about 1% of the one before.
-# The plates take each new field in a PH2, between two samples. The two A cycles bound the
-# drift that is left.
+# The plates take each new field in a PH2, between two samples. The mean of the gains before
+# and after the B cycle takes out a drift that is linear in time, and the limit on their
+# difference bounds the rest.
 FIELD_A = (15.0, 5.0)
 FIELD_B = (-15.0, -5.0)
 START_A = 16
 START_B = 24
 START_A2 = 32
 CLOCKS = 36
-DRIFT_LIMIT_PCT = 0.05
+DRIFT_LIMIT_PCT = 0.1
 
 # controls move this long after CLK falls, inside PH2
 CONTROL_DELAY = 30e-9

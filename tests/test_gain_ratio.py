@@ -76,14 +76,14 @@ def test_ratio_and_deviation_in_both_orders():
         gain_ratio.ratio(1.0, 0.0)
 
 
-def synthetic_figures(add_gain, sub_gain, drift=0.0):
+def synthetic_figures(add_gain, sub_gain, drift=0.0, scales=(1.0, 1.0, 1.0)):
     """Samples of the three measured cycles for gains in uV/mT, with offsets that must cancel.
 
-    drift adds that share of the gain to the second A cycle.
+    drift adds that share of the gain to the second A cycle, and scales multiply the three cycles.
     """
     figures = {}
-    cycles = ((gain_ratio.START_A, gain_ratio.FIELD_A, 1.0), (gain_ratio.START_B, gain_ratio.FIELD_B, 1.0),
-              (gain_ratio.START_A2, gain_ratio.FIELD_A, 1.0 + drift))
+    cycles = ((gain_ratio.START_A, gain_ratio.FIELD_A, scales[0]), (gain_ratio.START_B, gain_ratio.FIELD_B, scales[1]),
+              (gain_ratio.START_A2, gain_ratio.FIELD_A, scales[2] * (1.0 + drift)))
     for first, field, scale in cycles:
         for k in range(4):
             clock = first + k
@@ -104,12 +104,20 @@ def test_gains_known_answer():
     assert (add, sub) == (pytest.approx(-130.0, rel=1e-9), pytest.approx(125.0, rel=1e-9))
 
 
+def test_gains_take_out_a_linear_drift():
+    figures = synthetic_figures(140.0, 120.0, scales=(0.9996, 1.0, 1.0004))
+    add, sub = gain_ratio.gains(figures)
+    assert add == pytest.approx(140.0, rel=1e-9)
+    assert sub == pytest.approx(120.0, rel=1e-9)
+    assert gain_ratio.branch_gain(figures, *gain_ratio.BRANCHES[0])[1] == pytest.approx(0.04, rel=1e-3)
+
+
 def test_gains_refuse_drift_between_cycles():
-    gain_ratio.gains(synthetic_figures(140.0, 120.0, drift=0.0002))
+    gain_ratio.gains(synthetic_figures(140.0, 120.0, drift=0.001))
     with pytest.raises(ValueError):
-        gain_ratio.gains(synthetic_figures(140.0, 120.0, drift=0.002))
+        gain_ratio.gains(synthetic_figures(140.0, 120.0, drift=0.004))
     with pytest.raises(ValueError):
-        gain_ratio.gains(synthetic_figures(140.0, 120.0, drift=-0.002))
+        gain_ratio.gains(synthetic_figures(140.0, 120.0, drift=-0.004))
 
 
 def test_gains_refuse_missing_wrong_or_absurd_samples():
