@@ -296,15 +296,21 @@ def main():
 
     # The corner and its reference run side by side, one thread each. At the typical corner the
     # two decks are the same, so one run serves both.
-    corner_deck = os.path.join(folder, "corner.sp")
-    corner_run = start(corner_deck, deck(header, netlist, root), folder)
+    runs = [(os.path.join(folder, "corner.sp"), header)]
     same = reference.splitlines()[2:] == header_text.splitlines()[1:]
     if not same:
-        reference_deck = os.path.join(folder, "reference.sp")
-        reference_run = start(reference_deck, deck(reference_path, netlist, root), folder)
-    corner_figures = finish(corner_run, corner_deck)
+        runs.append((os.path.join(folder, "reference.sp"), reference_path))
+    processes = [start(path, deck(included, netlist, root), folder) for path, included in runs]
+    try:
+        results = [finish(process, path) for process, (path, _) in zip(processes, runs)]
+    finally:
+        for process in processes:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    corner_figures = results[0]
     corner = gains(corner_figures)
-    typical = corner if same else gains(finish(reference_run, reference_deck))
+    typical = corner if same else gains(results[1])
 
     for name, combine in BRANCHES:
         print(f"{name}_drift_pct = {branch_gain(corner_figures, name, combine)[1]:.4f}")
