@@ -1,7 +1,9 @@
 # Settling final value
 
-The first settling bench read its final value 1 ns before PH2E fell, so a slow tail was judged against itself. The bench now holds PH2 for 5 us after the step (the bench clock stops low after its fourth pulse) and takes the final value at the end of that hold. Up to the end of the phase under test the held run is the clocked circuit, so one transient gives the settling time, the error at 450 ns and the final value.
+The first settling bench read its final value 1 ns before PH2E fell, so a slow tail was judged against itself. The bench now holds PH2 for 5 us after the step (the bench clock stays low after its last pulse) and takes the final value at the end of that hold. Up to the end of the phase under test the held run is the clocked circuit, so one transient gives the settling time, the error at 450 ns and the final value.
 
-On the present adder at ss_hot (`benches/settling.sp`), the new bench reads 1305 ns for the adder and 1364 ns for the subtractor, with errors of -0.068% and -0.172% at 450 ns. The old bench had read 256 ns and 460 ns there. At tt it reads 187 ns and 405 ns.
+With the step after four clocks, the figures depended on how the run started. At tt the run that started from ngspice's transient operating point read 186.8 ns (adder) and 403.8 ns (subtractor) with a final adder output of 5.077 mV, and the same deck with the clock starting high read 172.8 ns, 240.6 ns and 4.963 mV. The amplifiers' common mode and the bias references were still settling from the start. With the step after sixteen clocks both starts agree at tt: 157.4 ns and 246.6 ns against 157.4 ns and 246.7 ns, with final adder outputs 0.014% apart. That is the bench now, at 2.7 CPU-minutes at tt.
 
-A two-run version (a clocked run for the error at 450 ns, then the held run) took 3.5 CPU-minutes at tt because both runs carried the warm-up. The single held run with a 2 ns step limit takes 70 s. Note also that `meas ... find v(addp,addn)` fails in ngspice with "no such vector", so the differential output is a `let` vector first.
+The clock starts high because the operating point then converges by gmin stepping. Starting in PH2, ngspice fell back to its transient operating point, which at ff_cold had not finished after 4.7 CPU-minutes.
+
+On the four-clock version at ss_hot the bench read 1305 ns for the adder and 1364 ns for the subtractor, with errors of -0.068% and -0.172% at 450 ns, where the first cut's bench had read 256 ns and 460 ns. Note also that `meas ... find v(addp,addn)` fails in ngspice with "no such vector", so the differential output is a `let` vector first.
