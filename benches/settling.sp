@@ -127,7 +127,8 @@ if abs(add_early-add_final) > 0.1*add_tol or abs(sub_early-sub_final) > 0.1*sub_
   echo "settling: the held outputs still move between 4 us and 5 us, so there is no final value"
   let ok = 0
 end
-if abs(add_final) < 4m or abs(sub_final) < 1m
+* 0.6 to 1.2 times the gain of 8 on the stepped inputs, 674 uV and 168 uV
+if add_final < 3.2m or add_final > 6.5m or sub_final < 0.8m or sub_final > 1.62m
   echo "settling: final outputs $&add_final V and $&sub_final V are not the stepped inputs times 8"
   let ok = 0
 end

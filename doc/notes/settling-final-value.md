@@ -7,3 +7,5 @@ With the step after four clocks, the figures depended on how the run started. At
 The clock starts high because the operating point then converges by gmin stepping. Starting in PH2, ngspice fell back to its transient operating point, which at ff_cold had not finished after 4.7 CPU-minutes.
 
 On the four-clock version at ss_hot the bench read 1305 ns for the adder and 1364 ns for the subtractor, with errors of -0.068% and -0.172% at 450 ns, where the first cut's bench had read 256 ns and 460 ns. Note also that `meas ... find v(addp,addn)` fails in ngspice with "no such vector", so the differential output is a `let` vector first.
+
+With the planted fault of `tests/faults/adder_ota_cc.patch` (12 pF Miller capacitors in `ota_add`) applied to a scratch copy of the netlist, the bench reads 1321 ns for the adder and an error of -8.35% at 450 ns at tt, so the row catches it.
