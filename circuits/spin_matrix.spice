@@ -24,12 +24,12 @@ XNs0_pdrv s0_pgate s0_bias VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 a
 XPs0_pdrv s0_pgate s0_bias VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNs0_ndrv s0_ngate s0_pgate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPs0_ndrv s0_ngate s0_pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNs0_sdrv s0_sense s0_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPs0_sdrv s0_sense s0_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNs0_sdrv s0_sense s0_b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two 40 um sense gates
+XPs0_sdrv s0_sense s0_b VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xs0_source A s0_pgate ISRC ISRC sky130_fd_pr__pfet_01v8 W=500 L=0.15 ad=145 as=145 pd=1000.58 ps=1000.58 $ 100 Ohm at ss_cold with only 1.0 V of gate drive
 Xs0_ground C s0_ngate VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ 10 Ohm, keeps the plate bottom within 3 mV of VSS
-Xs0_plus B s0_sense OUTP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 200 Ohm, small against the plate's 2 kOhm
-Xs0_minus D s0_sense OUTN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xs0_plus B s0_sense OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt, the sense level reaches 0.7 V; 76 Ohm there at ss_cold
+Xs0_minus D s0_sense OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Cs0_pgate s0_pgate VSS 10f
 Cs0_ngate s0_ngate VSS 5f
 
@@ -53,12 +53,12 @@ XNs90_pdrv s90_pgate s90_bias VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.6
 XPs90_pdrv s90_pgate s90_bias VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNs90_ndrv s90_ngate s90_pgate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPs90_ndrv s90_ngate s90_pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNs90_sdrv s90_sense s90_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPs90_sdrv s90_sense s90_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNs90_sdrv s90_sense s90_b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPs90_sdrv s90_sense s90_b VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xs90_source B s90_pgate ISRC ISRC sky130_fd_pr__pfet_01v8 W=500 L=0.15 ad=145 as=145 pd=1000.58 ps=1000.58
 Xs90_ground D s90_ngate VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 ad=29 as=29 pd=200.58 ps=200.58
-Xs90_plus C s90_sense OUTP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xs90_minus A s90_sense OUTN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xs90_plus C s90_sense OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xs90_minus A s90_sense OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Cs90_pgate s90_pgate VSS 10f
 Cs90_ngate s90_ngate VSS 5f
 
@@ -82,12 +82,12 @@ XNs180_pdrv s180_pgate s180_bias VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=
 XPs180_pdrv s180_pgate s180_bias VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNs180_ndrv s180_ngate s180_pgate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPs180_ndrv s180_ngate s180_pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNs180_sdrv s180_sense s180_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPs180_sdrv s180_sense s180_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNs180_sdrv s180_sense s180_b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPs180_sdrv s180_sense s180_b VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xs180_source C s180_pgate ISRC ISRC sky130_fd_pr__pfet_01v8 W=500 L=0.15 ad=145 as=145 pd=1000.58 ps=1000.58
 Xs180_ground A s180_ngate VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 ad=29 as=29 pd=200.58 ps=200.58
-Xs180_plus D s180_sense OUTP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xs180_minus B s180_sense OUTN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xs180_plus D s180_sense OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xs180_minus B s180_sense OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Cs180_pgate s180_pgate VSS 10f
 Cs180_ngate s180_ngate VSS 5f
 
@@ -111,12 +111,12 @@ XNs270_pdrv s270_pgate s270_bias VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=
 XPs270_pdrv s270_pgate s270_bias VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNs270_ndrv s270_ngate s270_pgate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPs270_ndrv s270_ngate s270_pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNs270_sdrv s270_sense s270_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPs270_sdrv s270_sense s270_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNs270_sdrv s270_sense s270_b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPs270_sdrv s270_sense s270_b VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xs270_source D s270_pgate ISRC ISRC sky130_fd_pr__pfet_01v8 W=500 L=0.15 ad=145 as=145 pd=1000.58 ps=1000.58
 Xs270_ground B s270_ngate VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 ad=29 as=29 pd=200.58 ps=200.58
-Xs270_plus A s270_sense OUTP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xs270_minus C s270_sense OUTN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xs270_plus A s270_sense OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xs270_minus C s270_sense OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Cs270_pgate s270_pgate VSS 10f
 Cs270_ngate s270_ngate VSS 5f
 
