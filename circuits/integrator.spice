@@ -1,196 +1,173 @@
 * integrator: chopped switched-capacitor integrator with signal and reference branches
+
+* One 1 pF branch cell. The signal branch is one cell and the reference branch four, so their
+* switch charge and time constants scale with their capacitance.
+.subckt integrator_cell INP INN SUMA SUMB VCMI VCMO TRACK SAMPLE PARK XFER STRAIGHT CROSS VSS
+XCp left_p right_p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 $ 1 pF unit
+XCn left_n right_n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+
+* tracking in PH2, right plate opens first
+Xtp INP TRACK left_p VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, the amplifier outputs reach 0.7 V
+Xtn INN TRACK left_n VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsp right_p SAMPLE VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsn right_n SAMPLE VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* transfer in PH1
+* The left plates go to VCMO rather than to each other, which also pulls the summing nodes'
+* common mode back to VCMI every clock.
+Xpp left_p PARK VCMO VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpn left_n PARK VCMO VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xxp right_p XFER mid_p VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ its charge reaches the summing nodes, so small
+Xxn right_n XFER mid_n VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* sign
+Xga mid_p STRAIGHT SUMA VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xgb mid_n STRAIGHT SUMB VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xgc mid_p CROSS SUMB VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xgd mid_n CROSS SUMA VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire loads
+Cw1 left_p VSS 10f
+Cw2 left_n VSS 10f
+Cw3 right_p VSS 10f
+Cw4 right_n VSS 10f
+Cw5 mid_p VSS 5f
+Cw6 mid_n VSS 5f
+.ends integrator_cell
+
+* Static latch, transparent while EN is high. Q follows D, QB is its complement.
+.subckt integrator_latch D EN ENB Q QB VDD VSS
+Xdp1 dx D VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdp2 QB ENB dx VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdn2 QB EN dy VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdn1 dy D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkp1 kx Q VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xkp2 QB EN kx VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xkn2 QB ENB ky VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xkn1 ky Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xqn Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xqp Q QB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw1 QB VSS 2f
+Cw2 Q VSS 2f
+.ends integrator_latch
+
+* Break-before-make drive of a complementary switch pair. Both gates are low for about two
+* gate delays around each change, so a chopper never shorts the summing nodes or the outputs.
+.subckt integrator_nonoverlap Q QB ON OFF VDD VSS
+Xapa a_x QB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xapb a OFF a_x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xana a QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xanb a OFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbpa b_x Q VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbpb b ON b_x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbna b Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbnb b ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xa1n a_b a VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xa1p a_b a VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa2n ON a_b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xa2p ON a_b VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xb1n b_b b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xb1p b_b b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xb2n OFF b_b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xb2p OFF b_b VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cw1 a VSS 2f
+Cw2 b VSS 2f
+.ends integrator_nonoverlap
+
 .subckt integrator SIGP SIGN REFP REFN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB SS SR D DB
 + ICH IRST VCMI VCMO VBN VBP VDD VSS
 
 * phase drivers
-* Each gate drive comes from the complementary input through one inverter, so the nmos and pmos
-* halves of every transmission gate switch together.
-Xdph1n ph1_on PH1B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 20 switch gates on each drive
-Xdph1p ph1_on PH1B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdph1bn ph1_off PH1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdph1bp ph1_off PH1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdph1en ph1e_on PH1EB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 20 switch gates on each drive
-Xdph1ep ph1e_on PH1EB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdph1ebn ph1e_off PH1E VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdph1ebp ph1e_off PH1E VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdph2n ph2_on PH2B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 20 switch gates on each drive
-Xdph2p ph2_on PH2B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdph2bn ph2_off PH2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdph2bp ph2_off PH2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdph2en ph2e_on PH2EB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 20 switch gates on each drive
-Xdph2ep ph2e_on PH2EB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdph2ebn ph2e_off PH2E VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdph2ebp ph2e_off PH2E VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdph1n park PH1B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdph1p park PH1B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdph1en xfer PH1EB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdph1ep xfer PH1EB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdph2n track PH2B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdph2p track PH2B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdph2en sample PH2EB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdph2ep sample PH2EB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* delayed start of the charge transfer
-* The summing-side switches close about 10 ns after PH1E rises, so ICH, which changes just after
-* PH1 rises, has already swapped the choppers when the branch charge arrives. A swap during the
-* transfer carries the amplifier's input charge across and costs about 1.5% of gain.
-XRX ph1e_on xfer_ramp VSS sky130_fd_pr__res_high_po_0p35 L=60 $ with the MIM below about 10 ns at tt, 7 ns at ff_cold
-XCX xfer_ramp VSS sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2
-Xxrn xfer_late_inv xfer_ramp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xxrp xfer_late_inv xfer_ramp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xxsn xfer_late xfer_late_inv VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xxsp xfer_late xfer_late_inv VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xxnna xfer_off ph1e_on xfer_x VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ falls at once with PH1E, rises late
-Xxnnb xfer_x xfer_late VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xxnpa xfer_off ph1e_on VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xxnpb xfer_off xfer_late VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xxtn xfer_on xfer_off VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xxtp xfer_on xfer_off VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* control drivers
-Xcssan ss_off SS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcssap ss_off SS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcssbn ss_on ss_off VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcssbp ss_on ss_off VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcichan ich_off ICH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcichap ich_off ICH VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcichbn ich_on ich_off VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcichbp ich_on ich_off VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcrstan rst_off IRST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcrstap rst_off IRST VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrstbn rst_on rst_off VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrstbp rst_on rst_off VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcsran sr_off SR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcsrap sr_off SR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcsrbn sr_on sr_off VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcsrbp sr_on sr_off VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* control latch window
+* SS, SR, D and ICH all move at or just after the rising edge of PH2, while the comparator is
+* deciding. They are latched in the last few ns of PH2 (PH2 high, PH2E low), so the sign switches
+* and the choppers toggle only when nothing reads the outputs or transfers charge.
+Xwpa win_x PH2B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xwpb win PH2E win_x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xwna win PH2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xwnb win PH2E VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xwon win_b win VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xwop win_b win VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference sign, straight when SR and D differ
-* A transmission-gate XOR passes DB when SR = 1 and D when SR = 0.
-Xxan sign_raw sr_on DB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xxap sign_raw sr_off DB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xxbn sign_raw sr_off D VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xxbp sign_raw sr_on D VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xxcn ref_cross sign_raw VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xxcp ref_cross sign_raw VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xxdn ref_straight ref_cross VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xxdp ref_straight ref_cross VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xxen ref_cross_drive ref_straight VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xxep ref_cross_drive ref_straight VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsrin sr_b SR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsrip sr_b SR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xxpa xnor_x SR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xxpb xnor_x DB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xxpc ref_equal sr_b xnor_x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xxpd ref_equal D xnor_x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xxna ref_equal SR xnor_y VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xxnb xnor_y DB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xxnc ref_equal sr_b xnor_z VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xxnd xnor_z D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sig branch capacitors
-XCsigp0 sig_left_p sig_right_p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 $ 1 pF unit, repeated to hold the 1:4:1 ratio
-XCsign0 sig_left_n sig_right_n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+* control latches
+Xlss SS win win_b ss_q ss_qb VDD VSS integrator_latch
+Xlref ref_equal win win_b ref_cross_q ref_straight_q VDD VSS integrator_latch
+Xlich ICH win win_b ich_q ich_qb VDD VSS integrator_latch
 
-* sig branch tracking, right plate opens first
-Xtsigpn SIGP ph2_on sig_left_p VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracks the amplifier output, settles in a few ns
-Xtsigpp SIGP ph2_off sig_left_p VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtsignn SIGN ph2_on sig_left_n VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtsignp SIGN ph2_off sig_left_n VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrsigpn sig_right_p ph2e_on VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrsigpp sig_right_p ph2e_off VCMI VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrsignn sig_right_n ph2e_on VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrsignp sig_right_n ph2e_off VCMI VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sign and chopper drivers
+Xnss ss_q ss_qb sig_straight sig_cross VDD VSS integrator_nonoverlap
+Xnref ref_straight_q ref_cross_q ref_straight ref_cross VDD VSS integrator_nonoverlap
+Xnich ich_q ich_qb ich_on ich_off VDD VSS integrator_nonoverlap
+Xbrsan rst_b IRST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbrsap rst_b IRST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbrsbn rst rst_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbrsbp rst rst_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sig branch transfer
-Xjsign sig_left_p ph1_on sig_left_n VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xjsigp sig_left_p ph1_off sig_left_n VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xssigpn sig_right_p xfer_on sig_mid_p VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its charge lands on the summing nodes, so as small as the transfer allows at ss_hot
-Xssigpp sig_right_p xfer_off sig_mid_p VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xssignn sig_right_n xfer_on sig_mid_n VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xssignp sig_right_n xfer_off sig_mid_n VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* signal branch
+Xsig SIGP SIGN sum_a sum_b VCMI VCMO track sample park xfer sig_straight sig_cross VSS integrator_cell
 
-* sig branch sign
-* The sign sits behind the summing-side switches, so their charge alternates with the sign.
-Xgsigan sig_mid_p ss_on sum_a VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgsigap sig_mid_p ss_off sum_a VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgsigbn sig_mid_n ss_on sum_b VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgsigbp sig_mid_n ss_off sum_b VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgsigcn sig_mid_p ss_off sum_b VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgsigcp sig_mid_p ss_on sum_b VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgsigdn sig_mid_n ss_off sum_a VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgsigdp sig_mid_n ss_on sum_a VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ref branch capacitors
-XCrefp0 ref_left_p ref_right_p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 $ 1 pF unit, repeated to hold the 1:4:1 ratio
-XCrefp1 ref_left_p ref_right_p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCrefp2 ref_left_p ref_right_p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCrefp3 ref_left_p ref_right_p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCrefn0 ref_left_n ref_right_n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCrefn1 ref_left_n ref_right_n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCrefn2 ref_left_n ref_right_n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCrefn3 ref_left_n ref_right_n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-
-* ref branch tracking, right plate opens first
-Xtrefpn REFP ph2_on ref_left_p VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tracks the amplifier output, settles in a few ns
-Xtrefpp REFP ph2_off ref_left_p VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xtrefnn REFN ph2_on ref_left_n VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtrefnp REFN ph2_off ref_left_n VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xrrefpn ref_right_p ph2e_on VCMI VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrrefpp ref_right_p ph2e_off VCMI VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xrrefnn ref_right_n ph2e_on VCMI VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrrefnp ref_right_n ph2e_off VCMI VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* ref branch transfer
-Xjrefn ref_left_p ph1_on ref_left_n VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xjrefp ref_left_p ph1_off ref_left_n VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsrefpn ref_right_p xfer_on ref_mid_p VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its charge lands on the summing nodes, so as small as the transfer allows at ss_hot
-Xsrefpp ref_right_p xfer_off ref_mid_p VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsrefnn ref_right_n xfer_on ref_mid_n VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsrefnp ref_right_n xfer_off ref_mid_n VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ref branch sign
-Xgrefan ref_mid_p ref_straight sum_a VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgrefap ref_mid_p ref_cross_drive sum_a VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xgrefbn ref_mid_n ref_straight sum_b VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgrefbp ref_mid_n ref_cross_drive sum_b VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xgrefcn ref_mid_p ref_cross_drive sum_b VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgrefcp ref_mid_p ref_straight sum_b VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xgrefdn ref_mid_n ref_cross_drive sum_a VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgrefdp ref_mid_n ref_straight sum_a VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference branch
+Xref0 REFP REFN sum_a sum_b VCMI VCMO track sample park xfer ref_straight ref_cross VSS integrator_cell
+Xref1 REFP REFN sum_a sum_b VCMI VCMO track sample park xfer ref_straight ref_cross VSS integrator_cell
+Xref2 REFP REFN sum_a sum_b VCMI VCMO track sample park xfer ref_straight ref_cross VSS integrator_cell
+Xref3 REFP REFN sum_a sum_b VCMI VCMO track sample park xfer ref_straight ref_cross VSS integrator_cell
 
 * integrating capacitors and reset
+* The reset switch is a standard-threshold device of L = 0.5, because its leakage at ss_hot lands
+* on C_I with nothing to chop it.
 XCIa sum_a OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCIb sum_b OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-Xzan sum_a rst_on OUTP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xzap sum_a rst_off OUTP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xzbn sum_b rst_on OUTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xzbp sum_b rst_off OUTN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xza sum_a rst OUTP VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xzb sum_b rst OUTN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input chopper
-Xkan sum_a ich_on ota_inn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, at the summing nodes
-Xkap sum_a ich_off ota_inn VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xkbn sum_b ich_on ota_inp VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xkbp sum_b ich_off ota_inp VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xkcn sum_a ich_off ota_inp VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xkcp sum_a ich_on ota_inp VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xkdn sum_b ich_off ota_inn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xkdp sum_b ich_on ota_inn VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xka sum_a ich_on ota_inn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in the loop with the pair's gate capacitance
+Xkb sum_b ich_on ota_inp VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkc sum_a ich_off ota_inp VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkd sum_b ich_off ota_inn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * amplifier
 Xota ota_inp ota_inn ota_outp ota_outn VCMO VBN VBP PH1 PH1B PH2 PH2B VDD VSS ota_int
 
 * output chopper
-Xuan ota_outp ich_on OUTP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inside the loop, low resistance against the output caps
-Xuap ota_outp ich_off OUTP VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xubn ota_outn ich_on OUTN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xubp ota_outn ich_off OUTN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xucn ota_outp ich_off OUTN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xucp ota_outp ich_on OUTN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xudn ota_outn ich_off OUTP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xudp ota_outn ich_on OUTP VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xua ota_outp ich_on OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt and wide, inside the loop with outputs up to 0.75 V
+Xub ota_outn ich_on OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xuc ota_outp ich_off OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xud ota_outn ich_off OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wire loads
-Cw1 xfer_off VSS 5f
-Cw2 xfer_on VSS 5f
-Cw3 sum_a VSS 10f
-Cw4 sum_b VSS 10f
-Cw5 ota_inp VSS 5f
-Cw6 ota_inn VSS 5f
-Cw7 ota_outp VSS 10f
-Cw8 ota_outn VSS 10f
-Cw9 sig_left_p VSS 10f
-Cw10 sig_right_p VSS 10f
-Cw11 sig_mid_p VSS 5f
-Cw12 sig_left_n VSS 10f
-Cw13 sig_right_n VSS 10f
-Cw14 sig_mid_n VSS 5f
-Cw15 ref_left_p VSS 10f
-Cw16 ref_right_p VSS 10f
-Cw17 ref_mid_p VSS 5f
-Cw18 ref_left_n VSS 10f
-Cw19 ref_right_n VSS 10f
-Cw20 ref_mid_n VSS 5f
+Cw1 sum_a VSS 10f
+Cw2 sum_b VSS 10f
+Cw3 ota_inp VSS 5f
+Cw4 ota_inn VSS 5f
+Cw5 ota_outp VSS 10f
+Cw6 ota_outn VSS 10f
+Cw7 track VSS 20f
+Cw8 sample VSS 20f
+Cw9 park VSS 20f
+Cw10 xfer VSS 20f
+Cw11 ich_on VSS 10f
+Cw12 ich_off VSS 10f
+Cw13 win VSS 10f
 .ends integrator
