@@ -151,10 +151,10 @@ Xkd sum_b ich_off ota_inn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58
 Xota ota_inp ota_inn ota_outp ota_outn VCMO VBN VBP PH1 PH1B PH2 PH2B VDD VSS ota_int
 
 * output chopper
-Xua ota_outp ich_on OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt and wide, inside the loop with outputs up to 0.75 V
-Xub ota_outn ich_on OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xuc ota_outp ich_off OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xud ota_outn ich_off OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xua ota_outp ich_on OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for outputs up to 0.75 V; wider ones cost more integrator charge at each swap
+Xub ota_outn ich_on OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuc ota_outp ich_off OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xud ota_outn ich_off OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
 Cw1 sum_a VSS 10f
