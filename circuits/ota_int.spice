@@ -5,11 +5,11 @@
 * Every bias below runs from one weak-inversion PMOS diode, so the tail, the loads, the output
 * sources and the CMFB reference keep their ratios across corners.
 xm_ref_sink tb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of the VBN diode
-xm_tb_diode tb tb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 0.5 uA/um, leaves the tail 0.3 V at ss_cold
+xm_tb_diode tb tb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 0.5 uA/um, leaves the tail 0.39 V at ss_cold
 xm_ln_src vln tb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm_ln_diode vln vln VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same length as the loads
 xm_cr_src vcr tb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_cr_diode vcr vcr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; CMFB reference near 0.5 V, passed by single NMOS switches
+xm_cr_diode vcr vcr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; CMFB reference, 0.53 to 0.61 V, passed by single NMOS switches
 
 * input stage
 * The pair sits in its own n-well at the tail, which saves its body effect in headroom.
@@ -29,7 +29,7 @@ xm_trim_n d1n pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * output stage
 * The cascodes lift the second stage's output resistance to that of the PMOS sources, which
-* the 80 dB at ss_hot needs. vcas leaves the lvt drivers about 0.15 V.
+* the 80 dB at ss_hot needs. vcas leaves the lvt drivers 0.19 to 0.27 V.
 xm_cas_src vcas tb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm_cas_diode vcas vcas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_out_p xp d1p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6  ; 60 uA, holds d1 near 0.55 V
