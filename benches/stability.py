@@ -78,23 +78,44 @@ def element(line):
 def split_output(body, port, supplies):
     """Indices of the lines that drive one output: the output stage and its compensation.
 
-    Drivers are transistors whose channel joins the output to a supply. Compensation is a
-    capacitor from the output to a driver's gate, directly or through one resistor. Everything
-    else on the output (common-mode sense, switches, wire) stays on the driven side.
+    Drivers are transistors whose channel joins the output to a supply, directly or through one
+    cascode transistor. Compensation is a capacitor from the output to a driver's gate, directly
+    or through one resistor. Everything else on the output (common-mode sense, switches, wire)
+    stays on the driven side.
     """
     parsed = {index: element(line) for index, line in enumerate(body)}
     parsed = {index: item for index, item in parsed.items() if item}
     same = lambda a, b: a.lower() == b.lower()
+    is_supply = lambda node: any(same(node, supply) for supply in supplies)
+    transistors = {index: nodes for index, (kind, _, nodes) in parsed.items()
+                   if kind == "mos" and len(nodes) >= 4}
+
+    def channel_to(index, node):
+        """The other channel end of a transistor with one end on node, else None."""
+        drain, source = transistors[index][0], transistors[index][2]
+        if same(drain, node):
+            return source
+        if same(source, node):
+            return drain
+        return None
+
     drivers = []
     gates = set()
-    for index, (kind, _, nodes) in parsed.items():
-        if kind != "mos" or len(nodes) < 4:
+    for index in transistors:
+        other = channel_to(index, port)
+        if other is None:
             continue
-        drain, gate, source = nodes[0], nodes[1], nodes[2]
-        for end, other in ((drain, source), (source, drain)):
-            if same(end, port) and any(same(other, supply) for supply in supplies):
-                drivers.append(index)
-                gates.add(gate.lower())
+        if is_supply(other):
+            drivers.append(index)
+            gates.add(transistors[index][1].lower())
+            continue
+        lower = [below for below in transistors
+                 if below != index and channel_to(below, other) is not None
+                 and is_supply(channel_to(below, other))]
+        if lower:
+            drivers.append(index)
+            gates.add(transistors[index][1].lower())
+            gates.update(transistors[below][1].lower() for below in lower)
     if not drivers:
         raise ValueError(f"no transistor drives {port}")
     reach = set(gates)

@@ -204,6 +204,38 @@ def test_probe_sits_between_the_output_stage_and_the_output():
     assert "x_ota xp xn OUTP OUTN VCMO" in text
 
 
+CASCODED = """* two-stage OTA with a cascoded second stage
+.subckt ota_int INP INN OUTP OUTN VCMO VBN VBP PH1 PH1B PH2 PH2B VDD VSS
+xm_out_p xp d1p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=2
+xm_cas_p OUTP vcas xp VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5
+xm_src_p OUTP tb VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2
+x_rz_p d1p zp VSS sky130_fd_pr__res_high_po_0p35 l=2
+x_cc_p zp OUTP sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xm_out_n xn d1n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=2
+xm_cas_n OUTN vcas xn VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5
+xm_src_n OUTN tb VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2
+x_cc_n zn OUTN sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+x_rz_n d1n zn VSS sky130_fd_pr__res_high_po_0p35 l=2
+xm_sw_op sa_p PH1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+x_cs_p OUTP cmc sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends ota_int
+"""
+
+
+def test_probe_reaches_through_a_cascode():
+    text, _ = stability.insert_probe(CASCODED, "ota_int")
+    nodes = {words[0]: words[1:] for words in (line.split() for line in text.splitlines()) if words}
+    assert nodes["xm_cas_p"][0] == "probe_ota_p"
+    assert nodes["xm_src_p"][0] == "probe_ota_p"
+    assert nodes["x_cc_p"][1] == "probe_ota_p"
+    assert nodes["xm_cas_n"][0] == "probe_ota_n"
+    assert nodes["x_cc_n"][1] == "probe_ota_n"
+    # the driver below the cascode, the switch and the sense cap keep their nets
+    assert nodes["xm_out_p"][0] == "xp"
+    assert nodes["xm_sw_op"][2] == "OUTP"
+    assert nodes["x_cs_p"][0] == "OUTP"
+
+
 def test_probe_refuses_an_unknown_output_stage():
     no_driver = OTA.replace("OUTP d1p VSS", "OUTP d1p mid").replace("OUTP VBP VDD", "OUTP VBP mid")
     with pytest.raises(ValueError):
