@@ -3,12 +3,15 @@
 
 ngspice has no periodic noise analysis, so the sampled noise is built up by hand, per 1 MHz
 sample and referred to the Hall sum at the adder input:
-  adder sampling      4kT/C_a, with the summing-node reset on C_f
+  adder sampling      kT C_x per side frozen on the summing nodes when their reset opens, where
+                      C_x is the measured nodal capacitance (2 C_a, C_f and the OTA input)
   adder OTA           integrated output noise of the amplify phase over the gain squared
   subtractor          the same two terms, weighted by (C_ir/C_is)^2 because the reference
                       branch carries four times the signal branch's charge
   integrator          kT/C of both branches in both phases, over the gain squared
-The 1 kHz band holds 1/500 of the white noise of a 1 MHz sampled signal.
+The bottom-plate park reservoir is reset to VCMO and shared by all four bottom plates of a cell,
+so its kT/C is common mode and adds nothing here. The 1 kHz band holds 1/500 of the white noise
+of a 1 MHz sampled signal.
 """
 
 import math
@@ -36,38 +39,63 @@ class MeasurementError(Exception):
     pass
 
 
-def read_figures(path, names):
-    """Values printed as 'name = number' in an ngspice log."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: no such file")
+FIGURES = ["adder_out_v", "subtractor_out_v", "adder_sum_node_f", "subtractor_sum_node_f"]
+
+# a summing-node capacitance outside this share of 2 C_a + C_f is a failed measurement
+NODE_RANGE = (0.9, 3.0)
+
+
+def figures_in(text, names):
+    """Values printed as 'name = number' in an ngspice log, each a positive number."""
     values = {}
-    pattern = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-    with open(path) as handle:
-        for line in handle:
-            match = pattern.match(line)
-            if match and match.group(1) in names:
-                try:
-                    values[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise MeasurementError(f"{path}: {line.strip()} is not a number") from None
+    pattern = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{line.strip()} is not a number") from None
     missing = [name for name in names if name not in values]
     if missing:
-        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+        raise MeasurementError(f"no value for {', '.join(missing)}")
     for name, value in values.items():
         if not math.isfinite(value) or value <= 0:
-            raise MeasurementError(f"{name} = {value} is not a positive noise")
+            raise MeasurementError(f"{name} = {value} is not a positive figure")
     return values
 
 
-def noise_terms(adder_out_v, subtractor_out_v, temp_c):
+def read_figures(path, names):
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        text = handle.read()
+    try:
+        return figures_in(text, names)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def sampling_term(node_f, input_f, feedback_f, name):
+    """Differential kT/C of one amplifier's summing nodes at its input, per kT."""
+    nominal = 2 * input_f + feedback_f
+    if not NODE_RANGE[0] * nominal <= node_f <= NODE_RANGE[1] * nominal:
+        raise MeasurementError(f"{name} = {node_f:.3g} F, against {nominal:.3g} F of capacitors")
+    return 2 * node_f / input_f ** 2
+
+
+def noise_terms(figures, temp_c):
     """Variance per sample of each source, in V^2 at the Hall sum."""
     kt = BOLTZMANN * (temp_c + 273.15)
     weight = (C_INT_REFERENCE / C_INT_SIGNAL) ** 2
+    adder_node = sampling_term(figures["adder_sum_node_f"], C_ADDER_IN, C_ADDER_FB, "adder_sum_node_f")
+    subtractor_node = sampling_term(figures["subtractor_sum_node_f"], C_SUB_IN, C_SUB_FB,
+                                    "subtractor_sum_node_f")
     return {
-        "adder_sampling": 4 * kt / C_ADDER_IN * (1 + C_ADDER_FB / (2 * C_ADDER_IN)),
-        "adder_ota": adder_out_v ** 2 / GAIN ** 2,
-        "subtractor_sampling": weight * 4 * kt / C_SUB_IN * (1 + C_SUB_FB / (2 * C_SUB_IN)),
-        "subtractor_ota": weight * subtractor_out_v ** 2 / GAIN ** 2,
+        "adder_sampling": kt * adder_node,
+        "adder_ota": figures["adder_out_v"] ** 2 / GAIN ** 2,
+        "subtractor_sampling": weight * kt * subtractor_node,
+        "subtractor_ota": weight * figures["subtractor_out_v"] ** 2 / GAIN ** 2,
         "integrator": 4 * kt * (C_INT_SIGNAL + C_INT_REFERENCE) / C_INT_SIGNAL ** 2 / GAIN ** 2,
     }
 
@@ -84,8 +112,7 @@ def main(argv=None):
     path = argv[0] if argv else os.path.join(folder, "run.log")
     try:
         temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-        values = read_figures(path, ["adder_out_v", "subtractor_out_v"])
-        terms = noise_terms(values["adder_out_v"], values["subtractor_out_v"], temp)
+        terms = noise_terms(read_figures(path, FIGURES), temp)
     except (MeasurementError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
