@@ -152,11 +152,11 @@ set num_threads=1
 """
 
 
-def summing_nodes():
-    """Top-level names of each block's summing nodes, the OTA inputs, and of its OTA outputs."""
+def summing_nodes(folder="circuits"):
+    """Top-level names of each block's summing nodes, which are its OTA's inputs."""
     found = {}
     for block, instance, outputs, _ in BLOCKS:
-        with open(os.path.join("circuits", f"{block}.spice")) as handle:
+        with open(os.path.join(folder, f"{block}.spice")) as handle:
             ports, nets, _ = stability.ota_instance(handle.read(), block, OTA_INSTANCE)
         flat = [stability.flat(instance, ports, net) for net in nets]
         if tuple(flat[2:]) != outputs:
