@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Amplify-phase noise of the adder and subtractor, held at an operating point from a clocked run.
-
-The held phase has floating summing nodes, bottom plates and CMFB nodes, so every node is pinned
-through 1 TH to its value at the end of an amplify phase of a clocked transient of the same
-netlist. The summing-node capacitance that the kT/C terms need is measured on the same circuit
-held in the sampling phase.
-"""
-import math
+"""Amplify-phase noise and summing-node capacitance of the adder and subtractor, for noise.py."""
 import os
 import sys
 
@@ -14,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import noise  # noqa: E402
 import stability  # noqa: E402
 
-# block file, bench instance, outputs, tracking load per side (integrator branch, MIM side)
+# block file, bench instance, outputs, MIM side in um of the tracking load (1 pF and 4 pF)
 BLOCKS = [
     ("adder", "xadd", ("addp", "addn"), 22.21),
     ("subtractor", "xsub", ("subp", "subn"), 44.6),
@@ -39,8 +32,10 @@ NOISE_SWEEP = "dec 20 100k 10G"
 CAP_FREQUENCY = 1e5
 
 
-def bench_netlist(header, netlist, clock, solver):
+def bench_netlist(header, netlist, clock, solver, root="."):
     """Bias, clockgen, plate source impedance, adder, subtractor and the integrator's loads."""
+    blocks = "\n".join(f".include {os.path.abspath(os.path.join(root, 'circuits', block))}.spice"
+                       for block, _, _, _ in BLOCKS)
     loads = []
     for block, _, (plus, minus), side in BLOCKS:
         loads.append(f"xl{plus} {plus} vcmi sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
@@ -49,8 +44,7 @@ def bench_netlist(header, netlist, clock, solver):
     return f"""* Ranzo noise bench
 .include {header}
 .include {netlist}
-.include circuits/adder.spice
-.include circuits/subtractor.spice
+{blocks}
 {solver}
 
 * supply, bias, clock
@@ -199,7 +193,8 @@ def main():
     sampling = stability.snapshot(table, T_PH1)
     figures = check_amplify_phase(amplify, stability.snapshot(table, T_PREVIOUS), sums)
 
-    # KLU breaks .noise, so the held decks keep the default solver.
+    # Held, the summing nodes, bottom plates and CMFB nodes float, so every node is pinned through
+    # 1 TH to the clocked run. KLU breaks .noise, so the held decks keep the default solver.
     skip = {"vdd", "0"}
     held = bench_netlist(header, netlist, "dc 0", "")
     log = stability.run(os.path.join(folder, "held_ph2.sp"),
