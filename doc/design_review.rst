@@ -156,3 +156,132 @@ Cases of the second reading
      - The sign of each branch is applied in phase 1 between the summing-side switches and the
        summing nodes, so that charge alternates with the chop sign and cancels over a cycle.
      - ``offset`` with 12 mismatch samples.
+
+Findings of the first cut's review
+----------------------------------
+
+The first cut was read again as at a design review, and the plan was revised. Findings 12 to 28
+are listed with the change made and the run that covers each. Unless a line says otherwise, the
+figures come from ``signoff sim`` of the named bench at the four sign-off corners on the
+schematic of commit 08b75c1. Findings 22, 23 and 26 concern the controller's bench and flow,
+which are not built yet, so they stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - Mid-rail transmission gates are nearly off at ss_cold (109 kOhm for a W = 2/4 gate at
+       VDD/2), so nothing converts there.
+     - serious
+     - ``bias`` sets VCMI near 0.45 V and VCMO near 0.55 V; the OTAs have lvt PMOS input
+       pairs, the switches are single NMOS and the comparator has PMOS inputs.
+     - ``gain_ratio`` at ss_cold: +0.046%. ``channel`` at ss_cold and +10 mT: -0.60% of full
+       scale (one run of commit 6918ee1). ``selftest`` at ss_cold: see the README's table.
+   * - 13
+     - Plate-side NMOS switches are nearly off at 0.7 V at ss_cold.
+     - serious
+     - The spin matrix's sense switches and the bottom-plate park are ``nfet_01v8_lvt``, sized at
+       0.7 V and ss_cold.
+     - ``channel`` at ss_cold as under 12; the crossings in ``doc/crossings.rst``.
+   * - 14
+     - The gain ratio followed three nearly equal time constants and moved -1.57% at ss_hot.
+     - serious
+     - The subtractor is five adder cells and the reference branch four signal cells, switches
+       and wire loads included.
+     - ``gain_ratio``: 0 at tt, +0.090% at ss_hot, +0.046% at ss_cold, -0.036% at ff_cold.
+   * - 15
+     - ``ota_int``'s common-mode loop had 31 to 38 degrees, its output sat at the rail after
+       reset, and ``ota_add`` latched at ff_cold.
+     - serious
+     - The CMFB steers at most half the load and starts from a defined level; the bottom plates
+       are parked in phase 2.
+     - ``stability``: least common-mode margin 63.1 deg (ss_hot, adder in phase 1), ``ota_int``
+       at least 71.2 deg (ff_cold). ``startup``: 0 us at every corner. ``channel`` at ss_hot and ff_cold:
+       see the README's table.
+   * - 16
+     - ``settling``, ``gain_ratio`` and ``stability`` took their references from ideal sources.
+     - serious
+     - Every bench takes VBN, VBP, VCMI and VCMO from ``bias``.
+     - The three benches instantiate ``bias``.
+   * - 17
+     - Settling was judged against its own end value.
+     - serious
+     - The final value comes from the same netlist with phase 2 held for 5 us, and the error at
+       450 ns is printed.
+     - ``settling``: the adder settles in 202, 280, 203 and 146 ns (tt, ss_hot, ss_cold,
+       ff_cold), with at most 0.0015% left at 450 ns; the subtractor in 318, 440, 338 and 231
+       ns. The planted fault (12 pF in place of the adder OTA's 2 pF) settles in 1384 ns at tt.
+   * - 18
+     - Stability was measured on hand-made copies of the networks.
+     - serious
+     - The real adder, subtractor and integrator netlists with their choppers and the
+       comparator as load, phases held, with a probe inserted at each OTA's output stage.
+     - ``stability``: least differential margin 74.8 deg (ss_hot, integrator in phase 2),
+       ``ota_int`` DC gain 94.8 dB at ss_hot.
+   * - 19
+     - ``gain_ratio`` mixed a step into one side only.
+     - moderate
+     - The plates are driven through ``hall_plate`` and ``spin_matrix`` with the per-clock +, -,
+       -, + pattern, and each gain is taken over whole spinning cycles.
+     - ``gain_ratio`` as under 14; the drift between the cycles before and after the field step
+       is at most 0.017%.
+   * - 20
+     - The control-edge check could not fail and was never run.
+     - serious
+     - Every whole-channel run measures each control edge against the phase that uses it, and
+       its measurement fails under 5 ns. ``edges.sp`` is removed.
+     - ``channel`` at +10 mT: least margin 9.5 ns at tt and 13.9 ns at ss_cold (runs of commit
+       6918ee1). The unit tests plant an edge inside its phase and an IRST inside the window,
+       and both must fail.
+   * - 21
+     - ICH changed inside phase 1, and a 10 ns transfer delay in the integrator hid a 1.6%
+       step error.
+     - serious
+     - ICH is a phase-1 control set at the rising edge of phase 2, and the transfer delay is
+       gone.
+     - The edge measurement of finding 20 includes ICH.
+   * - 22
+     - The overload rule by bits tripped on legal fields.
+     - serious
+     - OVR marks a saturated window, and only windows of 128 bits or more short the integrator.
+     - The controller's bench on the model is not built yet (pending).
+   * - 23
+     - TEST, WSEL and the reset release were asynchronous.
+     - moderate
+     - Two phase-2 flip-flops on TEST and WSEL, taken at a bit boundary; reset release
+       synchronised.
+     - The controller's bench and reset test are not built yet (pending).
+   * - 24
+     - The offset budget left out the mean.
+     - serious
+     - Mean at most 100 uT and 3 sigma at most 200 uT, with a share for each mechanism.
+     - ``residual_offset`` and ``doc/offset_budget.rst``.
+   * - 25
+     - CI took 96 minutes and 583 CPU-minutes.
+     - serious
+     - ``offset`` runs 2 bits and ``selftest`` 8; the levers are measured one by one in
+       ``doc/notes/channel-cpu-levers.md``.
+     - The README gives each bench's CPU-minutes from the named run.
+   * - 26
+     - The two phase clocks were not declared as such in the flow.
+     - moderate
+     - Two clocks with their real waveforms.
+     - The controller's flow is not built yet (pending).
+   * - 27
+     - Plate settling was understated, and weak sense switches that differ by phase leave the
+       plate offset uncancelled.
+     - moderate
+     - Restated as a common gain error; per-phase switch mismatch is one of the offset
+       mechanisms.
+     - ``residual_offset``; ``channel`` at ss_cold.
+   * - 28
+     - No bench measured the code's absolute gain, about +2% at tt in the first cut.
+     - serious
+     - An absolute-gain budget of 0.75% at every corner.
+     - ``conversion`` at every corner; ``make sweep`` in ``doc/transfer.rst``.
