@@ -91,9 +91,9 @@ sensitivity. The sensitivity times the kit's sigma for that device is the measur
      - 15
      - 2.2 mV of V_T sigma (W = 40, L = 0.15 lvt) moves a 40 Ohm switch by 0.1 Ohm in 2 kOhm,
        far below 1 uT at tt
-     - ``sense_vth_50mv`` (V_T of the phase-0 plus switch raised by 50 mV in both matrices) was
-       prepared but not run
-     - not measured
+     - ``sense_vth_50mv``: V_T of plate 1's phase-0 plus switch raised by 50 mV, -0.6 uT, so
+       0.01 uT/mV
+     - under 0.2 (16 switches)
    * - Input offset of ``ota_int``, through the integrator's choppers
      - (none)
      - (none)
@@ -136,8 +136,11 @@ the generated deck of sample 1 and never touch the product.
      - at 3 the latch swaps at 19.504 us as in the 12-sample run; at 1 it holds
    * - Trials at xtrtol 3
      - sample 1's deck with one perturbation each: ``ota_add_5mv``, ``plate_offset_20mt``,
-       ``xfer_vth_50mv``, ``sign_vth_50mv``, ``adder_sample_vth_50mv``
+       ``xfer_vth_50mv``, ``sign_vth_50mv``, ``adder_sample_vth_50mv``, ``sense_vth_50mv``
      - against sample 1's own 28.0 uT at xtrtol 3
+   * - No mismatch
+     - sample 1's deck with the kit's mismatch switched off, xtrtol 3
+     - 91.9 uT, with decisions 1, 0 (the comparator met a residue of exactly zero)
    * - Trials at xtrtol 1
      - the same with ``ota_sub_1mv``, ``cmp_10mv_x1``, ``ota_int_1mv_x1``
      - against sample 1's own 36.2 uT at xtrtol 1
@@ -215,7 +218,8 @@ offset behind the chopper cancels inside a bit.
 The amplifiers' own offsets and the charge of their switches are small. The adder's OTA offset
 leaves 0.006% of its output offset in the code, far inside the 0.03% that the plan asked of the
 chop states, and the subtractor's OTA, the transfer switches, the adder's sampling switches and
-the memory of the plate offset together stay under 10 uT. The sign switches of the signal cell
+the memory of the plate offset together stay under 10 uT. The spin matrices' sense switches add
+well under 1 uT at tt. The sign switches of the signal cell
 give 11 uT, or 25 uT if the reference cells' switches behave alike.
 
 The DAC step itself varies from 40.1 to 49.3 mV between samples, with the plate current, which
@@ -225,9 +229,9 @@ and the measurement takes the step from the same run.
 What was not run
 ----------------
 
-Only tt was run. No trial perturbed the reference cells' sign switches, the spin matrices'
-sense or bias switches, the H-bridges, the clock generator's non-overlap, the integrator's reset
-switch or the comparator's latch devices. The sense-switch trial and a run with the kit's
-mismatch switched off, which would give the systematic part of the mean alone, were prepared but
-not run. No mend was tried on the amplifiers, because the trials put their share below 10 uT of
+Only tt was run. No trial perturbed the reference cells' sign switches, the spin matrices' bias
+switches, the H-bridges, the clock generator's non-overlap, the integrator's reset switch or the
+comparator's latch devices. Without mismatch the figure is 91.9 uT with the first decision 1;
+with the 106 uT of the first-decision term the other order would give about -14 uT, so the
+systematic part of the mean is near 39 uT, inside its budget. No mend was tried on the amplifiers, because the trials put their share below 10 uT of
 sigma, and the terms that dominate lie in the integrator, ``ota_int`` and the comparator.

@@ -10,6 +10,6 @@ Trial runs on sample 1 with one known perturbation each are listed with their se
 | `ota_int` input offset | 43 |
 | Integrator sign switches | 11 to 25 |
 | Subtractor OTA offset | 8.4 |
-| Adder sampling switches, adder OTA offset, transfer switches, plate-offset memory | under 4 each |
+| Adder sampling switches, adder OTA offset, transfer switches, plate-offset memory, sense switches | under 4 each |
 
-The amplifiers (`ota_add`, `ota_sub`, `sc_cell`) are not where the spread comes from, so no change was made to them. The two largest terms found lie in the integrator and the comparator, and the largest part of the spread is not isolated yet. The next trials to run are the reference cells' sign switches, the spin matrices' sense switches, the integrator's reset switch and the clock generator's non-overlap, and a run of the same sample started with the opposite first decision by other means than the comparator, to tell the integrator's memory of the previous decision from a leak that follows the residue. No mend has been recorded yet, so this row stays open.
+The amplifiers (`ota_add`, `ota_sub`, `sc_cell`) are not where the spread comes from, so no change was made to them. The two largest terms found lie in the integrator and the comparator, and the largest part of the spread is not isolated yet. The next trials to run are the reference cells' sign switches, the integrator's reset switch and the clock generator's non-overlap, and a run of the same sample started with the opposite first decision by other means than the comparator, to tell the integrator's memory of the previous decision from a leak that follows the residue. No mend has been recorded yet, so this row stays open.
