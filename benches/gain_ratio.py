@@ -10,7 +10,7 @@ SPIN_ORDER = ["s0", "s90", "s270", "s180"]
 CHOP = [1, -1, -1, 1]
 
 # Plate fields in mT, B +- 5 mT of coil: the adder sees B1 + B2 and the subtractor B1 - B2.
-# The first 16 clocks let the bias references and the amplifiers' common mode settle from the
+# The first 8 clocks let the bias references and the amplifiers' common mode settle from the
 # operating point. The gains come from cycles at field A, B and A again, and each of them
 # follows a whole cycle at its own field, because a sample keeps about 1% of the one before.
 # The plates take each new field in a PH2, between two samples. The mean of the gains before
@@ -18,10 +18,10 @@ CHOP = [1, -1, -1, 1]
 # difference bounds the rest.
 FIELD_A = (15.0, 5.0)
 FIELD_B = (-15.0, -5.0)
-START_A = 16
-START_B = 24
-START_A2 = 32
-CLOCKS = 36
+START_A = 8
+START_B = 16
+START_A2 = 24
+CLOCKS = 28
 DRIFT_LIMIT_PCT = 0.1
 
 # controls move this long after CLK falls, inside PH2
@@ -151,9 +151,10 @@ cw_right_n right_n VSS 10f
 .ends track_unit
 
 * supply, bias, clock
+* The clock starts high so the run opens in PH1, with the summing nodes held.
 vdd vdd 0 {{vdd}}
 xbias vdd 0 vbn vbp vbpc vcmi vcmo bias
-vclk clk_source 0 pulse(0 {{vdd}} 0.5u 1n 1n 499n 1u)
+vclk clk_source 0 pulse({{vdd}} 0 0 1n 1n 499n 1u)
 rclk clk_source clk 50
 xclock clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clockgen
 
