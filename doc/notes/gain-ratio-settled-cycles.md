@@ -6,6 +6,6 @@ The operating point of the chain does not converge (ngspice falls back to its tr
 
 A sample also keeps about 1% of the sample before it. With field B right after field A, the first adder sample of the next A cycle read 61 uV off its settled value out of a 5 mV step, and the gain from the A cycles before and after the B cycle moved by 0.16% (adder) and 0.45% (subtractor). Each measured cycle now follows a whole cycle at its own field.
 
-On the first-cut circuits, with eight warm-up clocks the first A cycle still read 0.43% below the last one at tt (2.497 against 2.508 mV demodulated), so the bench warms up for 16 clocks and measures A, B and A again, with a cycle at the new field before each. At tt the gains from the two A cycles then agree within 0.007%. The gain is the mean of the two, which takes out a drift that is linear in time, and the bench fails when they differ by more than 0.1%. A first limit of 0.05% failed at ss_hot, where the adder's two gains differed by 0.074%.
+On earlier circuits, with eight warm-up clocks the first A cycle still read 0.43% below the last one at tt (2.497 against 2.508 mV demodulated), so the bench warms up for 16 clocks and measures A, B and A again, with a cycle at the new field before each. At tt the gains from the two A cycles then agree within 0.007%. The gain is the mean of the two, which takes out a drift that is linear in time, and the bench fails when they differ by more than 0.1%. A first limit of 0.05% failed at ss_hot, where the adder's two gains differed by 0.074%.
 
-On the present circuits, 8 warm-up clocks are enough. With the clock starting high and the cycles at clocks 8, 16 and 24, the run at tt gave the same gains to 0.01% (133.30 and 133.15 uV/mT) with drifts of -0.004%, against -0.006% and -0.007% after 16 clocks. At ss_hot the deviation read +0.0903% against +0.0900% and the drifts -0.004% against -0.015% and -0.017%. The run is 28 clocks long and needs 21% fewer Newton iterations (schematic, `signoff sim ... gain_ratio` at tt and ss_hot).
+On the present circuits, 8 warm-up clocks are enough. With the clock starting high and the cycles at clocks 8, 16 and 24, the run at tt gave the same gains to 0.01% (133.30 and 133.15 uV/mT) with drifts of -0.004%, against -0.006% and -0.007% after 16 clocks. At ss_hot the deviation read +0.0903% against +0.0900% and the drifts -0.004% against -0.015% and -0.017%. The run is 28 clocks long and needs 21% fewer Newton iterations (schematic, `signoff sim signoff/ranzo.toml gain_ratio` at tt and ss_hot on the circuits of commit 6918ee1).
