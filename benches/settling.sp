@@ -5,13 +5,13 @@ Ranzo settling: adder and subtractor in the amplify phase against the same netli
 * 0.01% of the subtractor's 1.35 mV output is 135 nV, so the tolerances are tight.
 .options reltol=1e-6 vntol=1e-10 abstol=1e-15
 
-* The plates step from -full scale to +full scale in the PH2 before the sample at 15.5 us, and
-* the amplify phase under test starts at 16 us. Sixteen clocks bring the amplifiers' common mode
+* The plates step from -full scale to +full scale in the PH2 before the sample at 7.5 us, and
+* the amplify phase under test starts at 8 us. Eight clocks bring the amplifiers' common mode
 * and the bias references to their steady state, so the start no longer shows in the figures.
 .param plate_cm=0.6
 .param v1_before=-421u v2_before=-253u
 .param v1_after=421u v2_after=253u
-.param t_step=15.25u
+.param t_step=7.25u
 
 * integrator tracking load, one 1 pF unit per side
 * In PH1 the left plates are joined and the right plates sit at VCMI, where the integrator's
@@ -44,15 +44,11 @@ xbias vdd 0 vbn vbp vbpc vcmi vcmo bias
 * The clock starts high, where the summing nodes are reset and the operating point converges
 * (from PH2 it fell back to ngspice's transient operating point, which took over 4 CPU-minutes
 * at ff_cold).
-* After sixteen pulses it stays low, so PH2 is held from 16 us on.
-vclk clk_source 0 pwl(0 {vdd} 10n {vdd} 11n 0 0.5u 0 0.501u {vdd} 1u {vdd} 1.001u 0 1.5u 0 1.501u {vdd}
-+ 2u {vdd} 2.001u 0 2.5u 0 2.501u {vdd} 3u {vdd} 3.001u 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u 0
-+ 4.5u 0 4.501u {vdd} 5u {vdd} 5.001u 0 5.5u 0 5.501u {vdd} 6u {vdd} 6.001u 0 6.5u 0 6.501u {vdd}
-+ 7u {vdd} 7.001u 0 7.5u 0 7.501u {vdd} 8u {vdd} 8.001u 0 8.5u 0 8.501u {vdd} 9u {vdd} 9.001u 0
-+ 9.5u 0 9.501u {vdd} 10u {vdd} 10.001u 0 10.5u 0 10.501u {vdd} 11u {vdd} 11.001u 0 11.5u 0
-+ 11.501u {vdd} 12u {vdd} 12.001u 0 12.5u 0 12.501u {vdd} 13u {vdd} 13.001u 0 13.5u 0 13.501u {vdd}
-+ 14u {vdd} 14.001u 0 14.5u 0 14.501u {vdd} 15u {vdd} 15.001u 0 15.5u 0 15.501u {vdd} 16u {vdd}
-+ 16.001u 0)
+* After eight pulses it stays low, so PH2 is held from 8 us on.
+vclk clk_source 0 pwl(0 {vdd} 10n {vdd} 11n 0 0.5u 0 0.501u {vdd} 1u {vdd} 1.001u 0 1.5u 0 1.501u
++ {vdd} 2u {vdd} 2.001u 0 2.5u 0 2.501u {vdd} 3u {vdd} 3.001u 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u
++ 0 4.5u 0 4.501u {vdd} 5u {vdd} 5.001u 0 5.5u 0 5.501u {vdd} 6u {vdd} 6.001u 0 6.5u 0 6.501u {vdd}
++ 7u {vdd} 7.001u 0 7.5u 0 7.501u {vdd} 8u {vdd} 8.001u 0)
 rclk clk_source clk 50
 xclock clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clockgen
 vch ch_source 0 {vdd}
@@ -94,7 +90,7 @@ save addp addn subp subn ph2 vdd
 
 * Held run: it is the clocked circuit up to the end of the amplify phase under test, which
 * then goes on for 5 us to give the final value.
-tran 0.5n 21.1u 15.9u 2n
+tran 0.5n 13.1u 7.9u 2n
 let vhalf = v(vdd)[0]/2
 meas tran t_amp when v(ph2)=$&vhalf rise=1
 let t_final = t_amp + 5u
