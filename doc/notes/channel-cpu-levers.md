@@ -1,6 +1,6 @@
 # Sign-off run time and its levers
 
-A whole `signoff run` of the present circuits needs about 400 CPU-minutes against a budget of 200. The whole-channel runs alone take about 155 of them, and none of the simulator settings we measured makes them cheaper without moving the code. The short benches gave up their extra warm-up clocks. This note gives where the time goes, the reference the levers were judged against, and every lever tried.
+A whole `signoff run` of the present circuits needed 409 CPU-minutes against a budget of 200. The whole-channel runs alone take about 155 of them, and none of the simulator settings we measured makes them cheaper without moving the code. The short benches gave up their extra warm-up clocks. This note gives where the time goes, the reference the levers were judged against, and every lever tried.
 
 Every run below is a schematic run of `signoff sim signoff/ranzo.toml BENCH --corner NAME` on the circuits of commit 6918ee1, with `rusage all` added to a scratch copy of the deck, while two to seven other ngspice runs shared the machine. CPU seconds are user plus system time of the whole `signoff sim`. They vary by about 15% with the load beside a run, so levers are compared on timepoints and Newton iterations as well.
 
@@ -13,10 +13,12 @@ Every run below is a schematic run of `signoff sim signoff/ranzo.toml BENCH --co
 | `offset` (27 us) | 12 | about 230 | | about 46 |
 | `gain_ratio` (36 clocks) | 7 | 501 | 28,473 / 9,462 | 58 |
 | `settling` (21 us) | 4 | 439 | 46,221 / 13,533 | 29 |
+| `stability` | 4 | 135 | | 9 |
+| `noise` | 1 | 83 | | 1.4 |
 | `startup` | 4 | 7 | | 0.5 |
-| `stability`, `noise` | 4 and 1 | not measured | | |
+| Sum at tt rates | | | | about 340 |
 
-The `selftest` and `offset` lines are scaled from the `channel` run, whose rate of 335 points a microsecond is the same before and after the first live clock. `gain_ratio` runs once at tt and twice at every other corner, because the tt reference runs beside the corner. That reference is the same computation at every corner (22,427 points and 122,333 iterations at tt and again beside ss_hot), but benches share no results, so three of the seven runs repeat one another. At ss_hot the corner and its reference took 1241 CPU-seconds together.
+The last whole run took 409 CPU-minutes, because the other corners take longer and the runs shared a loaded machine. The `selftest` and `offset` lines are scaled from the `channel` run, whose rate of 335 points a microsecond is the same before and after the first live clock. `gain_ratio` runs once at tt and twice at every other corner, because the tt reference runs beside the corner. That reference is the same computation at every corner (with 8 warm-up clocks, 22,427 points and 122,333 iterations at tt and again beside ss_hot), but benches share no results, so three of the seven runs repeat one another. At ss_hot the corner and its reference took 1241 CPU-seconds together.
 
 ### Inside a whole-channel run
 
@@ -61,15 +63,14 @@ The controller's bridges, with their 1 ns edges, are defined inside the `ranzo` 
 | `gain_ratio` with 8 warm-up clocks, clock starting high | ss_hot | 950 for both runs | 21,657 / 7,184 | 118,799 | deviation +0.0903%, drift -0.004% and -0.004% | yes |
 | `settling` as committed | tt | 439 | 46,221 / 13,533 | 211,150 | 202.12 ns, subtractor 317.94 ns, final 5.3316 and 1.3275 mV | |
 | `settling` with 8 warm-up clocks | tt | 273 | 25,138 / 7,071 | 111,419 | 202.08 ns, subtractor 317.95 ns, final 5.3316 and 1.3276 mV | yes |
-| `settling` with 8 warm-up clocks | ss_hot | 233 | | | 280.18 ns, subtractor 440.1 ns, error at 450 ns +0.0014% | yes |
-SETTLING_SSHOT_BASE
+| `settling` as committed | ss_hot | 440 | 44,020 / 12,735 | 199,576 | 280.08 ns, subtractor 440.16 ns, final 5.2857 mV | |
+| `settling` with 8 warm-up clocks | ss_hot | 233 | 23,888 / 6,540 | 104,731 | 280.18 ns, subtractor 440.10 ns, final 5.2860 mV | yes |
 
 The sample values of `gain_ratio` at tt agree with those after 16 warm-up clocks to 1e-4 of each sample. The `settling` run with 8 warm-up clocks accepts 54% of the points and takes 53% of the Newton iterations of the 16-clock run. Both benches still judge the same cycles and the same amplify phase, and the drift limit of `gain_ratio` and the final-value checks of `settling` stand unchanged.
 
-CHANNEL_RELTOL
 
 ## What the budget needs
 
-With the two warm-up cuts, a whole run needs about 25 CPU-minutes less (about 12 in `gain_ratio` and 13 in `settling`, scaled by their Newton iterations). It stays near 380 CPU-minutes, and the whole-channel runs stay near 19 CPU-minutes each, against a target of 8.
+With the two warm-up cuts, a whole run needs about 25 CPU-minutes less (about 12 in `gain_ratio` and 13 in `settling`, scaled by their Newton iterations). It stays near 315 CPU-minutes at tt rates, and the whole-channel runs stay near 19 CPU-minutes each, against a target of 8.
 
 The time of a whole-channel run is set by the edge bursts, which are the circuits' own switching of small device charges. A bench can trade them only against the accuracy of the code, and the committed settings already spend more of the 0.1% allowance than there is. What would help lies in the circuits and the top level. Control bridges with slower edges, and no bridges for flags that no analog node reads, saved 3 to 6% on the first cut. Fewer gate stages switching at each clock edge in the clock generator and in the blocks' control buffers would shorten the bursts themselves.
