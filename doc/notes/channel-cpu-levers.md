@@ -35,7 +35,7 @@ The `channel` run at tt and +10 mT was repeated with reltol 1e-4 in place of 1e-
 | reference | 1e-4 | 10 ns | 2462 | 139,892 / 52,286 | -0.283 | 42.589 | 9.86 |
 | as committed | 1e-3 | 20 ns | 1162 | 46,762 / 17,710 | -0.554 | 42.590 | 9.47 |
 
-The committed settings already read 0.27% of full scale below the reference. The DAC step agrees to 0.002% and both runs count 12 of 16, so the difference lies in the integrator residues. With reltol 1e-3, Newton accepts about 0.9 mV of error on each integrator output, and 1.8 mV in the difference of the first and last residues is 0.27% of the window's 16 DAC steps. A run that is to stay within 0.1% of the reference therefore needs a tighter reltol than the one in place, not a looser one.
+The committed settings already read 0.27% of full scale below the reference. The DAC step agrees to 0.002% and both runs count 12 of 16, so the difference lies in the integrator residues. With reltol 1e-3, Newton accepts about 0.9 mV of error on each integrator output, and 1.8 mV in the difference of the first and last residues is 0.27% of the window's 16 DAC steps. A run that is to stay within 0.1% of the reference therefore needs a tighter reltol than the one in place, not a looser one. With reltol 3e-4 and the 20 ns limit the run reads -0.309% (edge margin 9.86 ns, DAC step 42.591 mV), within 0.03% of the reference, but it takes 2172 CPU-seconds.
 
 ## Levers on the whole-channel run
 
@@ -47,6 +47,8 @@ Each change was made to a copy of the committed `channel` deck at tt and +10 mT.
 | chgtol 1e-13 | 615 | 25,231 / 7,847 | 186,499 | -4.204 | 43.376 | no |
 | itl4 30 | 1124 | 46,762 / 17,710 | 305,675 | -0.554 | 42.590 | no, the same run |
 | default sparse solver in place of KLU | over 1350, stopped | | | | | no, slower |
+| reltol 3e-4 | 2172 | 93,079 / 38,613 | 547,296 | -0.309 | 42.591 | no, within 0.03% of the reference at 1.9 times the time |
+| reltol 1e-4 | over 2650, stopped | | | | | no |
 
 Raising chgtol loosens the truncation error of every charge below 1e-13 C, which covers every device charge in the gates and switches, and it halves the run. The code then moves by 3.9% of full scale and the DAC step by 1.8%, so switch charge is a large part of what the edge bursts integrate. The first-cut measurements of gear integration, xtrtol 5, device bypass and a 100 ns step limit (1 to 6% of full scale each) point the same way.
 
