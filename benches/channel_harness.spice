@@ -4,10 +4,13 @@
 * reset diagonal. The first bit after reset is dropped by the controller, so 128 live clocks run
 * from 11 us to 139 us.
 
-* Whole-channel runs take the default reltol and KLU, and their decks set xtrtol to 3, because
-* ngspice otherwise drops trtol to 1 for the controller's XSPICE devices and a run takes about
-* twice as long. At 7 the comparator latch could jump to its other state across a long step.
-.option reltol=1e-3 klu
+* Whole-channel runs take reltol 1e-3 and KLU, and their decks set xtrtol to 3, because ngspice
+* otherwise drops trtol to 1 for the controller's XSPICE devices and a run takes about twice as
+* long. At 7 the comparator latch could jump to its other state across a long step.
+* KLU keeps the pivot order of its first factorization, and at ss_hot some of those pivots went
+* bad: Newton failed every few ns and a run took 16 times as long. pivrel 0.1 makes it pivot on
+* entries that stay usable.
+.option reltol=1e-3 klu pivrel=0.1
 
 * blocks and bench models
 .include circuits/bias.spice

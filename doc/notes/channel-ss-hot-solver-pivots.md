@@ -15,7 +15,7 @@ The cause is the linear solver, not a circuit node. KLU reuses the pivot order o
 
 Cutting the deck down pointed at the spin matrices, but not at any one device. The stall stayed with only one spin matrix, with its plate EMF set to zero, with an ideal plate current, with standard-threshold sense switches, with no junction areas on them and with 1 pF on every sense gate. It went away when the A-contact sense switches of phases 90 and 270 got a gate driver of their own, although their gate voltage was unchanged, and it stayed when the C-contact switches were moved off the shared gate instead. A change in the matrix structure that leaves the circuit's behaviour alone moves the stall, so the spin matrix is only where the bad pivots happen to fall. No circuit change is made for it.
 
-The fix is a relative pivot threshold of 0.1 in the whole-channel decks (`.option pivrel=0.1` beside `klu`), so that KLU orders on pivots that stay usable. SPARSE also runs cleanly, but it costs about 1.5 times as much per iteration at ss_hot and more than 3 times as much at ff_cold. The decks do not carry the option yet.
+The fix is a relative pivot threshold of 0.1 in the whole-channel decks (`.option pivrel=0.1` beside `klu`), so that KLU orders on pivots that stay usable. SPARSE also runs cleanly, but it costs about 1.5 times as much per iteration at ss_hot and more than 3 times as much at ff_cold. `benches/channel_harness.spice` now sets the option for every whole-channel run.
 
 With `pivrel=0.1` the whole channel at ss_hot gives the figures below (schematic, commit 6918ee1, `benches/channel.sp` under the corner header of `signoff sim`, run directly with ngspice with the option added and a stop at every microsecond to log progress):
 
@@ -27,3 +27,5 @@ With `pivrel=0.1` the whole channel at ss_hot gives the figures below (schematic
 Both runs took about 446 timepoints and 2,070 Newton iterations per microsecond, close to tt. `selftest` at ss_hot with the same option gave error_pct -0.639 and edge_margin_ns 12.7 in 703 CPU-seconds.
 
 With the option at tt (+10 mT, same deck) the channel gave error_pct -0.771, power 5.26 mW and edge_margin_ns 9.4 in 1,333 CPU-seconds, against -0.69 from `signoff sim` without it. The 0.08% of full scale between them is within what other solver settings move the figure (see Whole-channel run time and its levers), but the part due to the option alone and the part due to the stops were not separated.
+
+The same option also kept sample 8 of `offset` at tt (commit 6918ee1, xtrtol 3, run directly with ngspice) from the comparator latch swap described in the note on the one-decision window: its two bits took opposite decisions and it read 154 uT in 302 CPU-seconds. One sample is not enough to drop xtrtol 1 from `offset`, so the bench keeps it.
