@@ -30,38 +30,41 @@ Findings of the plan review
      - ``channel`` runs with the plates' sensitivities 2.5% above and below nominal at every
        corner; ``make review_imbalance`` (S I apart by 3% at 10 mT) gave +1.13% of full scale and
        ``make review_field`` (test mode with 10 mT outside) +0.48% of the quarter-scale code, both
-       at tt on the schematic.
+       at tt on the schematic of the first cut; neither has been rerun on the present
+       circuits.
    * - 2
      - Amplifier output offsets ride on a leaky integrator: a +, -, +, - chop leaves excursions
        O, 0, O, 0 and a 66 dB integrator leaks about 410 uT, 1.3 mT at 3 sigma.
      - serious
      - Spin order 0, 90, 270, 180 degrees with chop and integrator chop +, -, -, +; ``ota_int``
        keeps 80 dB at ss_hot.
-     - ``offset`` with 12 mismatch samples: mean 151 uT, sigma 233 uT, so the row misses
-       (pending). ``stability`` prints ``ota_int``'s DC gain: 83.5 dB at tt, 81.1 dB at ss_hot.
+     - ``offset`` with 12 mismatch samples at tt: mean 84.5 uT, sigma 208.0 uT (commit
+       d8b8b2f), so the row misses (pending). ``stability`` prints ``ota_int``'s DC gain:
+       99.1 dB at tt, 94.8 dB at ss_hot.
    * - 3
      - The subtractor settles 2.3 times slower than the adder, so the gain ratio moves 1.4 to
        1.8%.
      - serious
      - Both amplifiers meet the same closed-loop time constant; the subtractor's first stage
        has about six times the adder's gm.
-     - ``gain_ratio`` at every corner: -1.57% at ss_hot, so the row misses (pending).
-       ``settling`` prints the subtractor beside the adder: 351 ns against 157 ns at tt.
+     - ``gain_ratio`` at every corner: at most +0.090% (ss_hot). ``settling`` prints the
+       subtractor beside the adder: 318 ns against 202 ns at tt, 440 against 280 ns at
+       ss_hot.
    * - 4
      - The adder's settling budget had no margin (566 ns at ss_hot with a 60 degree second
        pole).
      - serious
      - tau at most 40 ns at ss_hot and 25 ns at tt, second pole above 2 beta GBW.
-     - ``settling`` (row ``adder_settling``): 157 ns at tt, 256 ns at ss_hot, 480 ns at ss_cold
-       and 489 ns at ff_cold (pending). ``stability`` gives the amplify-phase margins.
+     - ``settling`` (row ``adder_settling``): 202 ns at tt, 280 ns at ss_hot, 203 ns at
+       ss_cold and 146 ns at ff_cold. ``stability`` gives the amplify-phase margins.
    * - 5
      - Controls changed on the edge that ends the phase using them, adding about 150 mT with
        the Hall sign at ss_cold.
      - serious
      - The controller is clocked from ``clockgen``: phase 1 controls change at the rising edge
        of phase 2 and the reverse, at least 5 ns from either end of the phase that uses them.
-     - ``make edges`` prints each control edge's margin (``min_margin_ns``): 11.8 ns at tt,
-       14.5 at ss_hot, 16.2 at ss_cold and 9.5 at ff_cold, all above 5 ns.
+     - Every whole-channel run prints the least control-edge margin (``edge_margin_ns``) and
+       fails under 5 ns; see finding 20.
    * - 6
      - The decision was captured on its own strobe edge, so a window's count was one bit off its
        residue.
@@ -102,8 +105,8 @@ Findings of the plan review
      - moderate
      - Budget restated at 165 uT; the stretch row prints as unmet until a quieter reference
        exists.
-     - ``noise``: 206.2 uT rms at tt, an estimate from .noise plus kT/C, which misses 200
-       (pending). The model's dynamic range is not built yet (pending).
+     - ``noise``: 190.2 uT rms at tt, an estimate from .noise plus kT/C. The model's dynamic
+       range is not built yet (pending).
 
 Cases of the second reading
 ---------------------------
@@ -261,13 +264,18 @@ which are not built yet, so they stand on the pending list.
      - The offset budget left out the mean.
      - serious
      - Mean at most 100 uT and 3 sigma at most 200 uT, with a share for each mechanism.
-     - ``residual_offset`` and ``doc/offset_budget.rst``.
+     - ``residual_offset`` over 12 samples at tt: mean 84.5 uT, within its 100 uT share, and
+       sigma 208.0 uT, three times its 67 uT (commit d8b8b2f), so the row misses (pending).
+       ``doc/offset_budget.rst`` gives each mechanism's trial run; together they explain about
+       73 uT of the sigma.
    * - 25
      - CI took 96 minutes and 583 CPU-minutes.
      - serious
      - ``offset`` runs 2 bits and ``selftest`` 8; the levers are measured one by one in
        ``doc/notes/channel-cpu-levers.md``.
-     - The README gives each bench's CPU-minutes from the named run.
+     - The README gives each bench's CPU-minutes from the named run. The whole run still
+       needs more than 200 CPU-minutes (pending), and ``doc/notes/channel-cpu-levers.md``
+       records each lever tried.
    * - 26
      - The two phase clocks were not declared as such in the flow.
      - moderate
