@@ -165,8 +165,7 @@ Findings of the first cut's review
 
 The first cut was read again as at a design review, and the plan was revised. Findings 12 to 28
 are listed with the change made and the run that covers each. Unless a line says otherwise, the
-figures come from ``signoff sim`` of the named bench at the four sign-off corners on the
-schematic of commit 08b75c1. Findings 22, 23 and 26 concern the controller's bench and flow,
+figures come from the CI run of commit 18b84c9 on the schematic. Findings 22, 23 and 26 concern the controller's bench and flow,
 which are not built yet, so they stand on the pending list.
 
 .. list-table::
@@ -184,8 +183,9 @@ which are not built yet, so they stand on the pending list.
      - serious
      - ``bias`` sets VCMI near 0.45 V and VCMO near 0.55 V; the OTAs have lvt PMOS input
        pairs, the switches are single NMOS and the comparator has PMOS inputs.
-     - ``gain_ratio`` at ss_cold: +0.046%. ``channel`` at ss_cold and +10 mT: -0.60% of full
-       scale (one run of commit 6918ee1). ``selftest`` at ss_cold: see the README's table.
+     - At ss_cold ``gain_ratio`` reads +0.047%, ``channel`` -0.76% and +0.45% of full scale at
+       +10 and -10 mT, and ``selftest`` -1.35% of the quarter-scale code (CI run of commit
+       18b84c9).
    * - 13
      - Plate-side NMOS switches are nearly off at 0.7 V at ss_cold.
      - serious
@@ -197,7 +197,7 @@ which are not built yet, so they stand on the pending list.
      - serious
      - The subtractor is five adder cells and the reference branch four signal cells, switches
        and wire loads included.
-     - ``gain_ratio``: 0 at tt, +0.090% at ss_hot, +0.046% at ss_cold, -0.036% at ff_cold.
+     - ``gain_ratio``: 0 at tt, +0.090% at ss_hot, +0.047% at ss_cold, -0.036% at ff_cold.
    * - 15
      - ``ota_int``'s common-mode loop had 31 to 38 degrees, its output sat at the rail after
        reset, and ``ota_add`` latched at ff_cold.
@@ -205,8 +205,8 @@ which are not built yet, so they stand on the pending list.
      - The CMFB steers at most half the load and starts from a defined level; the bottom plates
        are parked in phase 2.
      - ``stability``: least common-mode margin 63.1 deg (ss_hot, adder in phase 1), ``ota_int``
-       at least 71.2 deg (ff_cold). ``startup``: 0 us at every corner. ``channel`` at ss_hot and ff_cold:
-       see the README's table.
+       at least 71.2 deg (ff_cold). ``startup``: 0 us at every corner. ``channel`` converts at ss_hot (-0.34% and
+       +0.32%); at ff_cold it does not finish within 30 minutes (pending).
    * - 16
      - ``settling``, ``gain_ratio`` and ``stability`` took their references from ideal sources.
      - serious
@@ -218,8 +218,9 @@ which are not built yet, so they stand on the pending list.
      - The final value comes from the same netlist with phase 2 held for 5 us, and the error at
        450 ns is printed.
      - ``settling``: the adder settles in 202, 280, 203 and 146 ns (tt, ss_hot, ss_cold,
-       ff_cold), with at most 0.0015% left at 450 ns; the subtractor in 318, 440, 338 and 231
-       ns. The planted fault (12 pF in place of the adder OTA's 2 pF) settles in 1384 ns at tt.
+       ff_cold), with at most 0.0015% left at 450 ns; the subtractor in 318, 440, 339 and 232
+       ns. The planted fault (12 pF in place of the adder OTA's 2 pF) settles in 1384 ns at tt
+       (``signoff sim`` on a patched copy, commit 08b75c1).
    * - 18
      - Stability was measured on hand-made copies of the networks.
      - serious
@@ -233,14 +234,14 @@ which are not built yet, so they stand on the pending list.
      - The plates are driven through ``hall_plate`` and ``spin_matrix`` with the per-clock +, -,
        -, + pattern, and each gain is taken over whole spinning cycles.
      - ``gain_ratio`` as under 14; the drift between the cycles before and after the field step
-       is at most 0.017%.
+       is at most 0.007%.
    * - 20
      - The control-edge check could not fail and was never run.
      - serious
      - Every whole-channel run measures each control edge against the phase that uses it, and
        its measurement fails under 5 ns. ``edges.sp`` is removed.
-     - ``channel`` at +10 mT: least margin 9.5 ns at tt and 13.9 ns at ss_cold (runs of commit
-       6918ee1). The unit tests plant an edge inside its phase and an IRST inside the window,
+     - ``channel``: least margin 9.2 ns at tt, 12.2 ns at ss_hot and 14.0 ns at ss_cold (CI
+       run of commit 18b84c9); ff_cold does not finish. The unit tests plant an edge inside its phase and an IRST inside the window,
        and both must fail.
    * - 21
      - ICH changed inside phase 1, and a 10 ns transfer delay in the integrator hid a 1.6%
@@ -292,4 +293,6 @@ which are not built yet, so they stand on the pending list.
      - No bench measured the code's absolute gain, about +2% at tt in the first cut.
      - serious
      - An absolute-gain budget of 0.75% at every corner.
-     - ``conversion`` at every corner; ``make sweep`` in ``doc/transfer.rst``.
+     - ``doc/transfer.rst`` takes the gain from ``conversion`` at +10 and -10 mT: low by 1.3%
+       at tt, 0.66% at ss_hot and 1.26% at ss_cold (per-bit figures), so the budget holds only
+       at ss_hot. ``make sweep`` has not been run yet (pending).

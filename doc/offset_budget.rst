@@ -131,6 +131,10 @@ the generated deck of sample 1 and never touch the product.
        from the decks that command generates (seed 9 to 12, its own simulator start-up file),
        two at a time, and the same measurement read them
      - 12 figures: mean 84.5 uT, sigma 208.0 uT, mean plus 3 sigma 708.7 uT
+   * - 12 samples in CI
+     - ``signoff run signoff/ranzo.toml`` in CI, commit 18b84c9 (xtrtol 1, and the harness's
+       KLU with ``pivrel=0.1``)
+     - the row's figure: mean 85.1 uT, sigma 207.3 uT, mean plus 3 sigma 707.1 uT
    * - Sample 8 to 19.8 us
      - the generated deck of sample 8 with the comparator's nodes saved, at xtrtol 3 and 1
      - at 3 the latch swaps at 19.504 us as in the 12-sample run; at 1 it holds

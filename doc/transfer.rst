@@ -1,0 +1,90 @@
+Transfer curve and absolute gain
+================================
+
+The code is B / 20 mT, so its gain is set by the ratio of the signal branch's charge to the
+reference branch's: the adder's gain against the subtractor's, the integrator's 1:4, the coil's
+field for 25 mA, and whatever settling and switch charge take from one branch and not the other.
+The plan budgets 0.75% of gain error at every corner for all of these together, so that the
+conversion holds within 1.5% of full scale across +-20 mT with the rest left for offset.
+
+Two-point gain at the sign-off corners
+--------------------------------------
+
+The ``conversion`` row runs the whole channel at +10 and -10 mT at every corner, so its two
+figures give the gain and the offset at each corner: the gain error is e(+10) - e(-10) and the
+zero-field code is their mean, both in % of full scale. The same runs also give a per-bit
+figure. Over a bit the integrator moves by S - R for d = 1 and S + R for d = 0, so the mean moves
+of the bits with each decision give the signal S and the DAC step R, and S / R is the code with
+no reliance on where the window starts or ends. The first bit after the integrator's reset is
+left out of the per-bit figure (see below).
+
+The figures come from ``signoff run signoff/ranzo.toml`` in CI on a clean clone (schematic,
+commit 18b84c9); the per-bit figures were read from that run's ``conversion.dat`` with the
+functions of ``benches/conversion.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - e(+10 mT)
+     - e(-10 mT)
+     - Gain error
+     - Zero-field code
+     - Per-bit e(+10) / e(-10)
+     - Per-bit gain error
+   * - tt
+     - -1.657%
+     - +0.510%
+     - -2.17%
+     - -0.57%
+     - -0.724% / +0.571%
+     - -1.30%
+   * - ss_hot
+     - -0.336%
+     - +0.321%
+     - -0.66%
+     - -0.01%
+     - -0.335% / +0.321%
+     - -0.66%
+   * - ss_cold
+     - -0.762%
+     - +0.446%
+     - -1.21%
+     - -0.16%
+     - -0.746% / +0.510%
+     - -1.26%
+   * - ff_cold
+     - not finished
+     - not finished
+     -
+     -
+     -
+     -
+
+The gain is low by 0.7 to 1.3%, so the 0.75% budget holds only at ss_hot. The gain ratio does
+not explain it: ``gain_ratio`` reads the adder 0.11% above the subtractor at tt, which would
+raise the code. The 1:4 of the integrator is four copies of the signal cell, and the DAC step
+agrees between the two fields of a corner to 0.05%. The parts still to be measured one by one
+are the reference cells' transfer against the signal cell's (settling and switch charge at the
+summing nodes) and the run's own numerical error: a tight run of ``channel`` at tt and +10 mT
+(reltol 1e-4, 10 ns step limit, commit 6918ee1) read -0.283% where the committed settings read
+-0.554% (see Whole-channel run time and its levers), so about a quarter of a percent of the
+gain error at tt may be the simulator's.
+
+The first bit after reset
+-------------------------
+
+In the run at tt and +10 mT the first bit after the integrator's reset moved the residue by
+-28.0 mV where every other bit with the same decision moved by -21.5 mV, and bits 5 and 6 both
+took d = 0 although the residue before bit 6 was +56.7 mV. Count plus residue follows the
+integrator, so the figure carries the first bit's 6.4 mV (about 0.9% of full scale) and reads
+-1.66%, which misses the 1.5% of ``conversion_typical``. None of the other five runs that
+finished shows more than 0.4 mV on its first bit. A comparator decision against a 57 mV residue
+is not a circuit event, so both look like the numerical latch swaps and solver errors described
+in the notes on the whole-channel time step; they are not yet explained.
+
+The sweep
+---------
+
+``make sweep`` runs ``channel`` at tt over nine fields from -19 to +19 mT, outside CI. It has not
+been run on the present circuits yet (nine whole-channel runs, about 170 CPU-minutes). It stands in ``signoff/pending`` until it is run and recorded here.
