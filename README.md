@@ -41,7 +41,7 @@ The whole-channel runs at ff_cold cost about twice as much per clock edge as at 
 
 ### Run time
 
-The CI run took 61.6 minutes on 8 cores and 382 CPU-minutes (user plus system time of `.ci/run`, of which the unit tests and the smoke run take well under one), with the `spec` group at 3491 s and the fault at 194 s. Two whole-channel runs at ff_cold reached the bench's 30-minute limit and count in full.
+The CI run took 61.6 minutes on 8 cores and 382 CPU-minutes (user plus system time of `.ci/run`, of which the unit tests and the smoke run take well under one), with the `spec` group at 3491 s and the fault at 194 s. Two whole-channel runs at ff_cold reached the bench's time limit and count in full.
 
 | Bench | Runs in a whole run | CPU-minutes in a whole run, at tt rates |
 |---|---|---|
