@@ -47,8 +47,11 @@ xm_in_n_2 d1p INN tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 ad=232 as=232 
 xm_in_n_3 d1p INN tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58
 
 * first-stage loads
-xm_ld_src vld VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 10 uA, copy of the VBP diode
-xm_ld_diode vld vld VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The loads and the CMFB reference copy the tail's own diode, so the steered half of the tail
+* stays half whichever way the bias currents split. From VBP they ran 31% high against the fixed
+* half at ss, -40 C with low R and C, and the loop ran out of range with the outputs near VDD.
+xm_ld_src vld vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; 20 uA, twice the tail diode
+xm_ld_diode vld vld VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; at w = 4 the narrow-width bin made the loads 5 to 7% strong
 xm_ld_p d1p vld VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=8 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; 600 uA, long for gain and low gm
 xm_ld_n d1n vld VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=8 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; matched to xm_ld_p
 
@@ -91,7 +94,7 @@ x_cc_n zn OUTP sky130_fd_pr__cap_mim_m3_1 w=76.94 l=76.94
 * common-mode control of the tail
 * The sense device steers the other half of the tail through the mirror at pg, so a high
 * output common mode raises the tail current and pulls the outputs down through the second stage.
-xm_cm_ref_src cmref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 20 uA
+xm_cm_ref_src cmref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; 20 uA, copy of the tail diode
 xm_cm_ref cmref cmref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; sets the rest level of cmc
 xm_cm_sense pg cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of xm_cm_ref, 20 uA at rest
 xm_cm_mirror pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; short, to keep the mirror pole above the loop
@@ -142,10 +145,16 @@ xm_tr_on sa_n tr OUTN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xm_tr_on_p sa_n trb OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_tr_cp sb_p tr cmc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_tr_cn sb_n tr cmc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cmc and cmref sit near 0.95 V at ss, -40 C with low R and C, where the lvt NMOS alone no
+* longer passes them, so the sense-side switches are transmission gates too.
+xm_tr_cp_p sb_p trb cmc VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_tr_cn_p sb_n trb cmc VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_rf_op sa_p rf VCMO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_rf_on sa_n rf VCMO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_rf_bp sb_p rf cmref VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_rf_bn sb_n rf cmref VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_rf_bp_p sb_p rfb cmref VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_rf_bn_p sb_n rfb cmref VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * phase buffers
 xm_buf_tr_n tr PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -154,6 +163,8 @@ xm_buf_trb_n trb PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xm_buf_trb_p trb PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_buf_rf_n rf PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_buf_rf_p rf PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_buf_rfb_n rfb PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_buf_rfb_p rfb PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 c_w_d1p d1p VSS 10f
