@@ -4,6 +4,9 @@ Ranzo settling: adder and subtractor in the amplify phase against the same netli
 
 * 0.01% of the subtractor's 1.35 mV output is 135 nV, so the tolerances are tight.
 .options reltol=1e-6 vntol=1e-10 abstol=1e-15
+* KLU finds the operating point at ff_cold, where the default solver's gmin and source stepping
+* failed and the transient fallback took 5 CPU-minutes, and it runs the bench in 65% of the time.
+.option klu
 
 * The plates step from -full scale to +full scale in the PH2 before the sample at 7.5 us, and
 * the amplify phase under test starts at 8 us. Eight clocks bring the amplifiers' common mode

@@ -54,7 +54,7 @@ Results
    :header-rows: 1
 
    * - Figure (limit of its row)
-     - ss_cold_low_rc
+     - ss_cold_low_rc, before the OTA fix
      - ff_hot_low_vdd
      - ss_low_rc
      - ff_high_rc
@@ -107,17 +107,46 @@ Results
 Findings
 --------
 
-**ss_cold_low_rc: the adder and subtractor OTAs lose their common mode.** With low resistors
+**ss_cold_low_rc: the adder and subtractor OTAs lost their common mode.** With low resistors
 the bias currents rise by about a quarter (the plate current is 311 uA), and at -40 C and
-1.62 V the clocked stability run finds both adder outputs at 1.10 V against a VCMO of 0.64 V.
-Inside the adder's OTA at that point the common-mode reference diode sits at 0.91 V and the
-sensed level at 0.99 V, the steered half of the tail is driven fully on (its gate at 0.39 V), the
-tail node is at 1.42 V, 0.2 V below VDD, and the first-stage outputs are at 0.61 V, too low for
-the lvt output devices to sink the output-stage current. ``settling`` and ``gain_ratio`` fail
-there too (the adder's gain moves by 88% from one spinning cycle to the next). The cause is not
-pinned down yet: the tail's headroom and the first-stage load currents, which follow the
-resistors while the output stage's drive does not, are the first suspects. It stands in
-``signoff/pending``.
+1.62 V the clocked stability run of commit bc7f1e7 found both adder outputs at 1.10 V against a
+VCMO of 0.64 V. ``settling`` and ``gain_ratio`` failed there too. Two causes added up. The CMFB's
+reference and sense nodes sat near 0.95 V, where its lvt NMOS switches no longer conduct, so
+the refresh capacitors kept a stale charge. And the first-stage loads, copied from VBP through a
+narrow diode, ran 7% strong against the fixed half of the tail, which pushed the steered half
+40% above its rest current. Both OTAs now have transmission gates on the sense side, and take
+their loads and CMFB reference from the tail's own diode through a load diode in the loads'
+model bin (doc/notes/ota-add-crossing-common-mode.md).
+
+The four short benches at this crossing were run again on the circuits of commit 79224f8
+(``signoff sim build/crossings.toml startup stability settling gain_ratio --corner
+ss_cold_low_rc``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit of its row)
+     - ss_cold_low_rc, commit 79224f8
+   * - Plate current and bias settling
+     - 311 uA, 0 us
+   * - Least VDD - V(ICOIL) in start-up
+     - 1.38 V
+   * - Adder, subtractor and integrator output common mode in PH1
+     - 0.628, 0.631 and 0.597 V
+   * - Least differential margin (45 deg)
+     - 72.7 deg
+   * - Least common-mode margin (45 deg)
+     - 72.3 deg
+   * - ``ota_int`` DC gain
+     - 100.3 dB
+   * - Adder settling to 0.01% (450 ns)
+     - 128 ns
+   * - Subtractor settling to 0.01%
+     - 210 ns
+   * - Gain ratio against tt (0.3%)
+     - -0.017%
+
+The other three crossings have not been run again with the changed OTAs.
 
 **ff_hot_low_vdd: junction leakage moves the held output.** With fast devices at 125 C the
 held adder output drifts by 0.32 uV during the 5 us hold, and the summing-node leakage ramps it
