@@ -50,8 +50,10 @@ Xog1p PH1EB ph1e_mid VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 
 * phase 1 hold-off for the other phase
 XRH1 PH1 hold1_ramp VSS sky130_fd_pr__res_high_po_0p35 L=70 $ sets most of the non-overlap gap
 XCH1 hold1_ramp VSS sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+Xhf1n hold1_inv PH1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold rises with the phase itself, so only the falling ramp is timed
 Xha1n hold1_inv hold1_ramp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xha1p hold1_inv hold1_ramp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhf1p hold1_x PH1 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair matches the trip point of the former W=2 inverter
+Xha1p hold1_inv hold1_ramp hold1_x VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xhb1n hold1 hold1_inv VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhb1p hold1 hold1_inv VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -98,8 +100,10 @@ Xog2p PH2EB ph2e_mid VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 
 * phase 2 hold-off for the other phase
 XRH2 PH2 hold2_ramp VSS sky130_fd_pr__res_high_po_0p35 L=70 $ sets most of the non-overlap gap
 XCH2 hold2_ramp VSS sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+Xhf2n hold2_inv PH2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xha2n hold2_inv hold2_ramp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xha2p hold2_inv hold2_ramp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhf2p hold2_x PH2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xha2p hold2_inv hold2_ramp hold2_x VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xhb2n hold2 hold2_inv VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhb2p hold2 hold2_inv VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
