@@ -13,3 +13,5 @@ Away from the edges both corners take the 20 ns step limit. The difference is in
 The stale-pivot stall of ss_hot (see Whole channel at ss_hot: Newton stalls on stale KLU pivots) is not the cause here. SPARSE 1.3 took the same 669 points and 5,588 iterations for the second microsecond as KLU, and `pivrel=0.1` left the counts unchanged.
 
 This is not mended. Bringing the run inside 30 minutes needs about half the cost per edge at ff_cold, either from softer edges in the gates that switch at every clock or from the bench's run length and options.
+
+With the clock generator's hold-off change and the plate mirror as one instance (commit 23c7dbc), the run at ff_cold and -10 mT still stopped at 30 minutes. Run directly with stops every 10 us it took 163 CPU-seconds for each 10 us, about 38 minutes for the whole run. Stops around one clock edge put 14 to 19 Newton iterations on each point of the clock generator's edge groups at ff_cold, against 4 to 8 at tt, and a plain chain of minimum inverters shows the same doubling on its own (3.7 iterations a point at tt, 7.9 at ff_cold). The cost is every switching gate at -40 C and 1.98 V, and gmin, abstol and vntol leave it unchanged. The levers and their figures are in the run-time note under Circuit levers on the clock edges.
