@@ -124,10 +124,14 @@ Each lever was run for 16 us at tt and +10 mT from the deck of `signoff sim` wit
 
 The hold-off change gives the gate that holds one phase off while the other is high (`hold1_inv`, `hold2_inv`) a second input from the phase itself, so it becomes a NOR. Hold-off now rises with its phase inside the phase's own edge group and only its falling ramp is timed, as before, which halves the groups at 18 to 23 ns and 518 to 545 ns (67 to 47 and 92 to 44 points in five clocks). What is left in the first is the spin matrices' delayed copy. Its stacked pmos (W=3 each) trips where the former W=2 inverter did. The phases measured in the 16 us runs, at half supply:
 
-| Circuit | PH1 falls to PH2 rises (ns) | PH2 falls to PH1 rises (ns) | PH1E ahead of PH1 (ns) | PH2E ahead of PH2 (ns) |
+| Circuit, tt unless named | PH1 falls to PH2 rises (ns) | PH2 falls to PH1 rises (ns) | PH1E ahead of PH1 (ns) | PH2E ahead of PH2 (ns) |
 |---|---|---|---|---|
 | da4779e | 9.04 | 9.11 | 3.55 | 3.68 |
 | hold-off NOR, W=3 | 9.01 | 9.05 | 3.56 | 3.71 |
+| da4779e, ss_cold | 13.24 | 13.19 | 4.99 | 5.04 |
+| hold-off NOR, W=3, ss_cold | 13.28 | 13.35 | 4.99 | 5.18 |
+
+The readings are interpolated between accepted points and carry about 0.1 ns from their spacing (PH2E ahead of PH2 does not depend on the hold-off gate at all). At ss_cold the 16 us run took 5,398 accepted and 2,079 rejected points and 34,990 iterations against 5,535, 2,144 and 35,939 on da4779e.
 
 The plate source's 26 mirror copies are one instance with `m=26 mult=26`. An operating point of 26 separate W=8 L=1 devices against the one instance gave the same current to ten digits at tt, ss_hot and ff_cold. A single W=208 device with nf=26 does not, because the kit's corner shift of the threshold uses the total width (0.7% less current at ff_cold).
 
