@@ -74,6 +74,63 @@ Cw1 a VSS 2f
 Cw2 b VSS 2f
 .ends integrator_nonoverlap
 
+* Chopper drive. The input chopper opens before the output chopper swaps and closes after it,
+* and both wait for the sign switches. Any kick that the output swap gives the summing nodes is
+* then held on them and undone by the loop, instead of being carried off on the OTA's gate
+* capacitance or on the cells' mid nodes, where it followed the residue and made a leak.
+.subckt integrator_chopper_drive Q QB IN_ON IN_OFF OUT_ON OUT_OFF VDD VSS
+Xd1n q1 Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, about 0.2 ns a stage
+Xd1p q1 Q VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xd2n q2 q1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd2p q2 q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xd3n q3 q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd3p q3 q2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xd4n qd q3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4p qd q3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xd5n qbd q3b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd5p qbd q3b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xd6n q3b q2b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd6p q3b q2b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xd7n q2b q1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd7p q2b q1b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xd8n q1b QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd8p q1b QB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* output chopper, break before make
+Xnout qd qbd OUT_ON OUT_OFF VDD VSS integrator_nonoverlap
+
+* input chopper, closed only inside the output's closed time and while the latch agrees
+Xion out_on_b OUT_ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xiop out_on_b OUT_ON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xifn out_off_b OUT_OFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xifp out_off_b OUT_OFF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgnpa gn_x out_on_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgnpb gn QB gn_x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgnna gn out_on_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xgnnb gn QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xgfpa gf_x out_off_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgfpb gf Q gf_x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgfna gf out_off_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xgfnb gf Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbn1n gn_b gn VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbn1p gn_b gn VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbn2n IN_ON gn_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbn2p IN_ON gn_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbf1n gf_b gf VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbf1p gf_b gf VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbf2n IN_OFF gf_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbf2p IN_OFF gf_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+Cw1 q1 VSS 5f
+Cw2 q2 VSS 5f
+Cw3 q3 VSS 5f
+Cw4 q1b VSS 5f
+Cw5 q2b VSS 5f
+Cw6 q3b VSS 5f
+Cw7 gn VSS 2f
+Cw8 gf VSS 2f
+.ends integrator_chopper_drive
+
 .subckt integrator SIGP SIGN REFP REFN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB SS SR D DB
 + ICH IRST VCMI VCMO VBN VBP VDD VSS
 
@@ -118,7 +175,7 @@ Xlich ICH win win_b ich_q ich_qb VDD VSS integrator_latch
 * sign and chopper drivers
 Xnss ss_q ss_qb sig_straight sig_cross VDD VSS integrator_nonoverlap
 Xnref ref_straight_q ref_cross_q ref_straight ref_cross VDD VSS integrator_nonoverlap
-Xnich ich_q ich_qb ich_on ich_off VDD VSS integrator_nonoverlap
+Xnich ich_q ich_qb ich_on ich_off och_on och_off VDD VSS integrator_chopper_drive
 Xbrsan rst_b IRST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xbrsap rst_b IRST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbrsbn rst rst_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -151,10 +208,10 @@ Xkd sum_b ich_off ota_inn VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58
 Xota ota_inp ota_inn ota_outp ota_outn VCMO VBN VBP PH1 PH1B PH2 PH2B VDD VSS ota_int
 
 * output chopper
-Xua ota_outp ich_on OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for outputs up to 0.75 V; wider ones cost more integrator charge at each swap
-Xub ota_outn ich_on OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xuc ota_outp ich_off OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xud ota_outn ich_off OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xua ota_outp och_on OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for outputs up to 0.75 V; wider ones cost more integrator charge at each swap
+Xub ota_outn och_on OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuc ota_outp och_off OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xud ota_outn och_off OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
 Cw1 sum_a VSS 10f
@@ -169,5 +226,7 @@ Cw9 park VSS 20f
 Cw10 xfer VSS 20f
 Cw11 ich_on VSS 10f
 Cw12 ich_off VSS 10f
+Cw14 och_on VSS 10f
+Cw15 och_off VSS 10f
 Cw13 win VSS 10f
 .ends integrator
