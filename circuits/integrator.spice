@@ -191,15 +191,10 @@ Xref2 REFP REFN sum_a sum_b VCMI VCMO track sample park xfer ref_straight ref_cr
 Xref3 REFP REFN sum_a sum_b VCMI VCMO track sample park xfer ref_straight ref_cross VSS integrator_cell
 
 * integrating capacitors and reset
-* C_I is 2 pF, so the residue swings half as far for the same charge. The loss at each chopper
-* swap follows the residue, and in the 2-bit offset window it reads as an offset whose sign is the
-* first decision's.
 * The reset switch is a standard-threshold device of L = 0.5, because its leakage at ss_hot lands
 * on C_I with nothing to chop it.
-XCIa1 sum_a OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCIa2 sum_a OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCIb1 sum_b OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCIb2 sum_b OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCIa sum_a OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCIb sum_b OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 Xza sum_a rst OUTP VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xzb sum_b rst OUTN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -14,8 +14,9 @@ Scale
 
 Full scale is 5.4 fC of reference charge a clock, so 1 aC a clock on the integrating capacitor
 is 3.7 uT. In the units the runs print, one bit moves the residue by the DAC step of about
-43.2 mV, so 1 mV of residue left over a 2-bit window is 231 uT, and 1 mV of error in every bit
-is 463 uT.
+43.2 mV with C_I at 1 pF, so 1 mV of residue left over a 2-bit window is 231 uT, and 1 mV of
+error in every bit is 463 uT. From commit d4925f2 on, C_I is 2 pF, the step is about 21.6 mV
+and both figures double. Every run below names its commit.
 
 Budget by mechanism
 -------------------
@@ -94,11 +95,22 @@ sensitivity. The sensitivity times the kit's sigma for that device is the measur
      - ``sense_vth_50mv``: V_T of plate 1's phase-0 plus switch raised by 50 mV, -0.6 uT, so
        0.01 uT/mV
      - under 0.2 (16 switches)
+   * - Loss at each ICH change, acting on the residue of the 2-bit window
+     - (none)
+     - (none)
+     - not in the plan; a loss of 1.6e-3 of the residue at each of the four ICH changes of a bit,
+       on a residue that stays on one side of zero over the window, reads as plus or minus
+       60 uT with the sign of the first decision
+     - ``order_nomm``: mismatch off, first decision set by 10 mV at the comparator, +61.6 and
+       -64.7 uT (da4779e), +39.3 and -34.2 uT (5f0029e), +20.9 and -18.6 uT (d4925f2);
+       ``order_s2``: sample 2, +391.8 and -146.8 uT (da4779e)
+     - 63 without mismatch, 270 in sample 2 (da4779e)
    * - Input offset of ``ota_int``, through the integrator's choppers
      - (none)
      - (none)
      - pair of 160 um^2 each, 1.2 mV of offset; the choppers cancel it over a cycle
-     - ``ota_int_1mv_x1``: 1 mV at ``ota_int``'s input, +35 uT, 35 uT/mV
+     - ``ota_int_1mv_x1``: 1 mV at ``ota_int``'s input, +35 uT, 35 uT/mV; ``ota_int_1mv_nomm``:
+       the same without mismatch, +21.5 uT/mV (da4779e)
      - 43
    * - Charge of the adder's sampling switches, straight against chopped
      - (none)
@@ -111,9 +123,9 @@ sensitivity. The sensitivity times the kit's sigma for that device is the measur
 Runs
 ----
 
-Every run below is schematic, at tt, 1.8 V and 27 C, on the circuits of commit 6918ee1 (the
-product files are unchanged since), with the ``offset`` deck. The trials are scratch copies of
-the generated deck of sample 1 and never touch the product.
+Every run below is schematic, at tt, 1.8 V and 27 C, with the ``offset`` deck. Up to the CI
+run the circuits are those of commit 6918ee1 (the product files were unchanged up to da4779e).
+The trials are scratch copies of a generated deck and never touch the product.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +160,23 @@ the generated deck of sample 1 and never touch the product.
    * - Trials at xtrtol 1
      - the same with ``ota_sub_1mv``, ``cmp_10mv_x1``, ``ota_int_1mv_x1``
      - against sample 1's own 36.2 uT at xtrtol 1
+   * - Decision order, no mismatch
+     - sample 1's deck of da4779e with the kit's mismatch off and +10 or -10 mV in series with
+       the comparator's input (``order_nomm``), and the same with 1 mV more at ``ota_int``'s
+       input (``ota_int_1mv_nomm``); repeated with the integrator of 5f0029e and of d4925f2
+     - first decision 1 and 0: +61.6 and -64.7 uT (da4779e), +83.1 uT with the 1 mV, +39.3 and
+       -34.2 uT (5f0029e), +20.9 and -18.6 uT (d4925f2)
+   * - Decision order, sample 2
+     - sample 2's deck of da4779e as generated, with a few more nodes saved, and with -15 mV in
+       series with the comparator's input (``order_s2``)
+     - first decision 1: +391.8 uT; first decision 0: -150.1 and -146.8 uT
+   * - 12 samples, mend 1
+     - ``signoff sim signoff/ranzo.toml offset --corner tt -j 3``, commit 5f0029e, 75.9
+       CPU-minutes
+     - mean 91.8 uT, sigma 105.3 uT, mean plus 3 sigma 407.8 uT
+   * - 12 samples, mend 2
+     - the same command with ``-j 2``, commit d4925f2 (C_I of 2 pF), stopped after sample 2
+     - sample 1: 185.9 uT; sample 2: no figure, both decisions 1 against a residue of -18.6 mV
 
 Two more trials at xtrtol 3 (5 mV at the subtractor's OTA and 10 mV at the comparator) lost a
 decision to the same latch swap and gave no figure, so both were repeated at xtrtol 1 with the
@@ -209,11 +238,14 @@ isolated. Three things stand out.
 The first decision of the window is set by the comparator's offset. The integrator leaves reset
 within 3 mV of zero, the comparator pair has 13 mV of offset sigma, and the figure of sample 1
 moved by 106 uT when 10 mV at the comparator's input turned its decisions from 0, 1 into 1, 0.
-A bit's move therefore depends on the decision before it, by about 0.4 mV a bit (the same bit
-with d = 1 moved 43.15 mV after a 0 and 42.38 mV after a 1, in the trial that lost a decision).
-Over a long window this history term becomes a small gain error, but over 2 bits from reset it
-is an offset of plus or minus 53 uT that the comparator's sign picks. Its cause sits in the
-integrator or its reference path, which the present trials do not separate.
+The order trials show why. The first bit after reset moves the residue by less than the second
+bit with the same decision, whichever decision it is (by 0.27 mV without mismatch), and the
+difference sits in the four clocks that follow a change of ICH. Each change loses about 1.6e-3
+of the residue, and over the window the residue stays on one side of zero, so the loss reads as
+an offset with the sign of the first decision. In sample 2 it was worth plus or minus 270 uT,
+so the order alone explains most of the spread between samples. Over a long window at zero
+field the residue swings to both sides and the term averages out. The note on the decision
+order has the waveforms.
 
 The input offset of ``ota_int`` gives 35 uT/mV, about 43 uT of sigma, although its choppers
 follow the +, -, -, + pattern. The plan has no share for it, because it assumed that every
@@ -235,7 +267,10 @@ What was not run
 
 Only tt was run. No trial perturbed the reference cells' sign switches, the spin matrices' bias
 switches, the H-bridges, the clock generator's non-overlap, the integrator's reset switch or the
-comparator's latch devices. Without mismatch the figure is 91.9 uT with the first decision 1;
-with the 106 uT of the first-decision term the other order would give about -14 uT, so the
-systematic part of the mean is near 39 uT, inside its budget. No mend was tried on the amplifiers, because the trials put their share below 10 uT of
-sigma, and the terms that dominate lie in the integrator, ``ota_int`` and the comparator.
+comparator's latch devices. Without mismatch and at xtrtol 1 the two orders give +61.6 and
+-64.7 uT (da4779e), so the systematic part is about -2 uT, and the mean of 85 to 92 uT over
+the samples comes from mismatch. In the 12 samples of mend 1 the six windows that began with
+d = 1 average 128 uT and the six that began with d = 0 average 56 uT, so the mean is not the
+comparator favouring one first decision. Its source is not found. No mend was tried on the
+amplifiers, because the trials put their share below 10 uT of sigma, and the terms that
+dominate lie in the integrator, ``ota_int`` and the comparator.
