@@ -228,6 +228,40 @@ plus 3 sigma 708.7 uT, so the row misses its 300 uT by a factor of 2.4. The mean
 kind. Against the first cut (mean 151 uT, sigma 233 uT) the redesign cut the mean but hardly
 the sigma.
 
+Mends
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 36
+
+   * - Change (commit)
+     - Mean (uT)
+     - Sigma (uT)
+     - Mean plus 3 sigma (uT)
+     - Kept
+   * - none (18b84c9, CI)
+     - 85.1
+     - 207.3
+     - 707.1
+     -
+   * - integrator chopper order: input chopper opens before the output chopper swaps and closes
+       after it, both after the sign switches (5f0029e)
+     - 91.8
+     - 105.3
+     - 407.8
+     - yes; settling, stability and startup at tt and ss_cold unchanged, channel at tt and
+       +10 mT -0.133% (was -1.66%)
+   * - C_I of 2 pF on top of it (d4925f2)
+     - (none)
+     - (none)
+     - (none)
+     - no: sample 2 gave a window of one decision, because the comparator's offset now exceeds
+       the halved residue swing; reverted in 9976a82
+
+The 12 samples of each run are different draws, because a change of the netlist moves the
+mismatch draws of every device after it, so only the statistics compare.
+
 What the trials show
 --------------------
 

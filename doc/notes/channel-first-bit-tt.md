@@ -11,3 +11,7 @@ The first bit's extra move is what one wrong first clock gives. Without mismatch
 The same deck at the same settings on this machine (`channel` at tt and +10 mT, the generated deck of da4779e, KLU with pivrel 0.1, xtrtol 3, stopped at 20.2 us, 147 CPU-seconds) decided 0 at the first strobe and moved +63.6 mV in the first bit, as a clean d = 0 bit should. Other settings decided 1 and moved -21.2 mV (reltol 1e-4, 10 ns step limit) or decided 0 and moved +63.7 mV (KLU without pivrel). The first decision and the swap both follow the solver's path, so the figure is numerical. The decision against +56.7 mV in bits 5 and 6 is the latch swap of the one-decision offset note.
 
 The StrongARM core stays regenerated through the whole of PH2, and the integrator's chopper swap throws its inputs by nearly the full residue in the last 4 ns of it, which is where both swaps have been seen. A comparator that returns its core to reset once the SR latch has taken the decision removes that exposure. It is tried in the note on the comparator's self-timed strobe.
+
+## Present figure
+
+With the integrator's chopper reorder (commit 5f0029e) the same row reads -0.133% (`signoff sim signoff/ranzo.toml channel --corner tt --at bfield_mt=10`, schematic, 16.4 CPU-minutes). Its first decision, again from a residue of exactly zero, was 1, its first bit moved -21.2 mV, and every later decision has the sign of the residue before it. Whether a swap would still land in a later run depends on the solver's path, so only the comparator change removes the cause.

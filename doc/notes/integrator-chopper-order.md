@@ -14,3 +14,15 @@ We now open the input chopper first, swap the output chopper about 1 ns later, a
 The 12-sample figure is from `signoff sim signoff/ranzo.toml offset --corner tt -j 3` on commit 5f0029e, which took 75.9 CPU-minutes (27.4 minutes on three cores). The added devices shift the mismatch draws of every later device, so a sample number names a different draw before and after, and only the statistics compare.
 
 The change halves the sigma and leaves the mean where it was. The row still misses, by 108 uT.
+
+The change is kept. The other benches of 5f0029e, schematic, against the committed figures:
+
+| Bench | tt | ss_cold | Committed (tt / ss_cold) |
+|---|---|---|---|
+| `settling`, adder / subtractor to 0.01% | 202.1 / 318.0 ns | 202.7 / 339.2 ns | 202 / 318, 203 / 339 ns |
+| `stability`, least differential / common-mode margin | 76.93 / 71.96 deg | 81.56 / 78.75 deg | 76.9 / 72.0, 81.6 / 78.8 deg |
+| `stability`, `ota_int` DC gain | 99.05 dB | 100.5 dB | 99.1, 100.5 dB |
+| `startup`, bias settling / least VDD - V(ICOIL) | 0 us / 1.562 V | 0 us / 1.378 V | 0 / 1.56, 0 / 1.38 |
+| `channel` at +10 mT | -0.133% | (not run) | -1.66% (CI run of 18b84c9) |
+
+The short benches ran as `signoff sim signoff/ranzo.toml settling stability startup --corner tt,ss_cold -j 2` (11.9 CPU-minutes), and the channel as `signoff sim signoff/ranzo.toml channel --corner tt --at bfield_mt=10` (16.4 CPU-minutes). Every decision of that channel run has the sign of the residue before it, its first bit moved -21.2 mV like the other bits with d = 1, and the residue drifts by -0.3 mV over four bits where the runs of the old integrator drifted by -0.6 to -0.9 mV, because the same loss also pulled every step toward zero.
