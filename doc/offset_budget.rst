@@ -265,9 +265,9 @@ mismatch draws of every device after it, so only the statistics compare.
 What the trials show
 --------------------
 
-The trials account for about 73 uT of sigma when their shares are added in power, against
-about 200 uT over the samples, so most of the spread is still in a mechanism that no trial has
-isolated. Three things stand out.
+Before the mends the trials accounted for about 73 uT of sigma when their shares are added in
+power, against about 200 uT over the samples. The order of the window's two decisions turned
+out to carry most of the rest. Three things stand out.
 
 The first decision of the window is set by the comparator's offset. The integrator leaves reset
 within 3 mV of zero, the comparator pair has 13 mV of offset sigma, and the figure of sample 1
@@ -277,12 +277,16 @@ bit with the same decision, whichever decision it is (by 0.27 mV without mismatc
 difference sits in the four clocks that follow a change of ICH. Each change loses about 1.6e-3
 of the residue, and over the window the residue stays on one side of zero, so the loss reads as
 an offset with the sign of the first decision. In sample 2 it was worth plus or minus 270 uT,
-so the order alone explains most of the spread between samples. Over a long window at zero
-field the residue swings to both sides and the term averages out. The note on the decision
-order has the waveforms.
+so in that sample the order alone set most of the figure. Over a long window at zero field the
+residue swings to both sides and the term averages out. The note on the decision order has the
+waveforms. Mend 1 reordered the integrator's choppers and sign switches inside the latch window,
+which cut the order term to plus or minus 37 uT without mismatch and the sigma over 12 samples
+from 207 to 105 uT. In those 12 samples a fit of the figure to the reset residue (the
+``ota_int`` offset) and the first decision gives 23 uT per mV and plus or minus 19 uT, and
+leaves a sigma of 99 uT that no trial has isolated yet.
 
-The input offset of ``ota_int`` gives 35 uT/mV, about 43 uT of sigma, although its choppers
-follow the +, -, -, + pattern. The plan has no share for it, because it assumed that every
+The input offset of ``ota_int`` gives 35 uT/mV in sample 1 and 21.5 uT/mV without mismatch,
+about 25 to 43 uT of sigma, although its choppers follow the +, -, -, + pattern. The plan has no share for it, because it assumed that every
 offset behind the chopper cancels inside a bit.
 
 The amplifiers' own offsets and the charge of their switches are small. The adder's OTA offset

@@ -15,6 +15,6 @@ With the moves of the two bits written as a plus b for one order and c plus d fo
 
 The first bit after reset moves the residue by less than the second bit with the same decision, whichever decision it is. Without mismatch the difference is 0.27 mV per bit, and it sits almost entirely in the four clocks that follow a change of ICH (0.04 to 0.08 mV each, against under 0.01 mV at the other four). Over the window the residue stays on one side of zero (0 to -42 mV, or 0 to +42 mV), so a loss that pulls the residue toward zero at each ICH change reads as an offset whose sign is the first decision's. It is about 1.6e-3 of the residue per change, thirty times the leak that `ota_int`'s 99 dB of gain explains.
 
-A saved run shows what happens at a change. In the latch window the input chopper, the output chopper and the sign switches all moved within 0.2 ns of each other. The output chopper throws each OTA output onto the other integrator output, the summing nodes jump by nearly the whole residue (25 mV at 24.5 mV of residue) and are still about 0.28 of the residue off when PH1E rises 13 ns later. The sign switches of all five cells moved while the summing nodes were already 1.1 mV off, and the OTA's input gates left the summing nodes at the same time, so both carried away charge that followed the residue. This was the first mend (see the note on the chopper order). It removed 41% of the order term without mismatch. The remaining loss still sits at the ICH changes, and charge is conserved on the summing nodes within the window to about 0.01 mV, so it arises during the recovery that runs into the transfer. That path is not found yet.
+A saved run shows what happens at a change. In the latch window the input chopper, the output chopper and the sign switches all moved within 0.2 ns of each other. The output chopper throws each OTA output onto the other integrator output, the summing nodes jump by nearly the whole residue (25 mV at 24.5 mV of residue) and are still about 0.28 of the residue off when PH1E rises 13 ns later. The sign switches of all five cells moved while the summing nodes were already 1.1 mV off, and the OTA's input gates left the summing nodes at the same time, so both carried away charge that followed the residue. This was the first mend (see the note on the chopper order). It removed 41% of the order term without mismatch. The remaining loss still sits at the ICH changes. A charge balance of the summing nodes over the window of the reordered integrator, with their parasitic capacitance fitted on one swap (0.68 of C_I, mostly the OTA's input gates), closes to about 0.01 mV on the other swaps. The loss therefore seems to arise after the window, while the OTA is still recovering when the transfer starts (the summing nodes are still about 0.28 of the residue apart when PH1E rises). That path is not found yet.
 
 An input offset of 1 mV on `ota_int` moved the mismatch-free figure by +21.5 uT (from +61.6 uT), through the same chopper.
