@@ -2,31 +2,15 @@
 .subckt comparator INP INN PH2 STBEN RST D DB VDD VSS
 
 * strobe gate
-* RST also blocks the strobe so that a decision can never fight the reset. The strobe also ends
-* as soon as one side has regenerated, so the core is back in reset with the decision held in the
-* SR latch before the integrator swaps its choppers late in PH2. A core held regenerated through
-* that kick could jump to its other state in the simulator.
+* RST also blocks the strobe so that a decision can never fight the reset.
 Xirn rst_inv RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xirp rst_inv RST VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcna strobe_inv PH2 cn_x VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcnb cn_x STBEN cn_y VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcnc cn_y rst_inv cn_z VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcnd cn_z armed VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcna strobe_inv PH2 cn_x VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xcnb cn_x STBEN cn_y VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xcnc cn_y rst_inv VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xcpa strobe_inv PH2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcpb strobe_inv STBEN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcpc strobe_inv rst_inv VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcpd strobe_inv armed VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* end of strobe
-* armed is high from the fall of PH2 until either decision buffer goes high. The keeper is weak so
-* that both the decision and PH2 low can overwrite it.
-Xaph armed PH2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xanp armed set_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xann armed set_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xain stopped armed VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xaip stopped armed VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xakn armed stopped VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
-Xakp armed stopped VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xckn strobe strobe_inv VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xckp strobe strobe_inv VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcrn idle strobe VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail and four reset gates
@@ -92,6 +76,4 @@ Cw7 set_n VSS 5f
 Cw8 held VSS 5f
 Cw9 held_inv VSS 5f
 Cw10 tail VSS 2f
-Cw11 armed VSS 2f
-Cw12 stopped VSS 2f
 .ends comparator

@@ -258,6 +258,12 @@ Mends
      - (none)
      - no: sample 2 gave a window of one decision, because the comparator's offset now exceeds
        the halved residue swing; reverted in 9976a82
+   * - comparator strobe that ends once a side has regenerated (b390598)
+     - (none)
+     - (none)
+     - (none)
+     - no: stopped after 4 samples for lack of time; with the same first decision they moved by
+       at most 2.5 uT, and one sample turned its first decision over
 
 The 12 samples of each run are different draws, because a change of the netlist moves the
 mismatch draws of every device after it, so only the statistics compare.
