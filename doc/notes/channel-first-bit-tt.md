@@ -16,4 +16,4 @@ The StrongARM core stays regenerated through the whole of PH2, and the integrato
 
 With the integrator's chopper reorder (commit 5f0029e) the same row reads -0.133% (`signoff sim signoff/ranzo.toml channel --corner tt --at bfield_mt=10`, schematic, 16.4 CPU-minutes). Its first decision, again from a residue of exactly zero, was 1, its first bit moved -21.2 mV, and every later decision has the sign of the residue before it. Whether a swap would still land in a later run depends on the solver's path, so only the comparator change removes the cause.
 
-In the CI-like run on commit da4779e the swap shows as a D edge at 11.505 us, when φ2 falls, and that edge is also the run's least edge margin (9.23 ns). The same bench on commit 2845d2c, where only the clock generator's hold-off gate changed, read -0.568% with DAC step 42.587 mV and no swap, and every D edge sat 9.95 ns from the phases (schematic, tt, +10 mT). Whether a run swaps follows its time steps, so one run of the row can still miss in the same way.
+In a run of the same bench on commit da4779e the swap shows as a D edge at 11.505 us, when φ2 falls, and that edge is also the run's least edge margin (9.23 ns). The same bench on commit 2845d2c, where only the clock generator's hold-off gate changed, read -0.568% with DAC step 42.587 mV and no swap, and every D edge sat 9.95 ns from the phases (schematic, tt, +10 mT). Whether a run swaps follows its time steps, so one run of the row can still miss in the same way.
