@@ -6,11 +6,7 @@
 x_ota xp xn OUTP OUTN VCMO VBN VBP PH1 PH1B PH2 PH2B VDD VSS ota_add
 
 * capacitors and switches
-x_cell_1 IN1P IN1N IN2P IN2N xp xn OUTP OUTN PH1 PH1B PH1EB PH2B CH VCMI VCMO VDD VSS sc_cell
+x_cell_1 IN1P IN1N IN2P IN2N xp xn OUTP OUTN PH1 PH1B PH1EB PH2B CH VCMI VCMO VDD VSS
++ b1n b1p b2n b2p frp frn park sc_cell
 
-* wire loads
-c_w_xp xp VSS 10f
-c_w_xn xn VSS 10f
-c_w_outp OUTP VSS 10f
-c_w_outn OUTN VSS 10f
 .ends adder

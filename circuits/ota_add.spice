@@ -104,15 +104,4 @@ xm_buf_trb_p trb PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xm_buf_rf_n rf PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_buf_rf_p rf PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-c_w_d1p d1p VSS 10f
-c_w_d1n d1n VSS 10f
-c_w_outp OUTP VSS 10f
-c_w_outn OUTN VSS 10f
-c_w_cmc cmc VSS 5f
-c_w_tail tail VSS 20f
-c_w_vbt vbt VSS 5f
-c_w_vld vld VSS 5f
-c_w_pg pg VSS 5f
-c_w_cmref cmref VSS 5f
 .ends ota_add

@@ -1,5 +1,7 @@
 * One unit of the bottom-plate-sampled amplifier: 8 pF per side per plate, 1 pF of feedback
+* No wire loads here: the adder is drawn, and the subtractor puts its own on the plate ports.
 .subckt sc_cell IN1P IN1N IN2P IN2N XP XN OUTP OUTN PH1 PH1B PH1EB PH2B CH VCMI VCMO VDD VSS
++ b1n b1p b2n b2p frp frn park
 
 * input capacitors, 8 units of 1 pF on each bottom plate
 x_c1n_1 b1n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -106,16 +108,4 @@ xm_dph1_p g_ph1 PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 xm_damp_n g_amp PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_damp_p g_amp PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads
-c_w_xn XN VSS 20f
-c_w_xp XP VSS 20f
-c_w_b1n b1n VSS 20f
-c_w_b1p b1p VSS 20f
-c_w_b2n b2n VSS 20f
-c_w_b2p b2p VSS 20f
-c_w_frp frp VSS 20f
-c_w_frn frn VSS 20f
-c_w_park park VSS 20f
-c_w_outp OUTP VSS 5f
-c_w_outn OUTN VSS 5f
 .ends sc_cell
