@@ -2,20 +2,28 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/ranzo.toml
 CORNER ?= tt
 
 BENCHES := channel selftest offset gain_ratio noise settling stability startup review_imbalance review_field
 
-.PHONY: all rtl test unit rtl-smoke signoff sim sweep crossings $(BENCHES) clean
+.PHONY: all rtl layout test unit rtl-smoke signoff sim sweep crossings $(BENCHES) clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/ranzo_ctrl.vvp
 
 build/rtl/ranzo_ctrl.vvp: rtl/ranzo_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the drawn adder; LAYOUT_PYTHON needs the klayout module
+layout: build/layout/adder.gds
+
+build/layout/adder.gds: layout/adder.py
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/adder.py $@
 
 build/rtl/ctrl_smoke.vvp: rtl/ranzo_ctrl.sv tests/rtl/ctrl_smoke.sv
 	mkdir -p build/rtl
@@ -30,8 +38,9 @@ unit:
 
 test: rtl unit rtl-smoke signoff
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/adder.toml
 
 # one conversion at the typical corner
 sim: rtl
