@@ -354,8 +354,10 @@ def build():
 
 # The summing nodes pick up charge from any neighbour that moves while the OTA amplifies (the
 # bottom plates' common mode, the chop lines), so every XN and XP track and spine line runs
-# between VSS shields and never beside another net. The outputs get the same, against PH1.
-SUMMING = ("XN", "XP", "OUTP", "OUTN")
+# between VSS shields and never beside another net. The outputs get the same, against PH1, and
+# so do the bias lines, because a clock edge on VBN or VBP recovers through the bias block
+# slowly enough to move the OTA's gain error inside the settling window.
+SUMMING = ("XN", "XP", "OUTP", "OUTN", "VBN", "VBP", "VCMI", "VCMO")
 PAIRS = {"XN": "XP", "XP": "XN", "OUTP": "OUTN", "OUTN": "OUTP"}
 BALANCED = SUMMING + ("frp", "frn", "b1n", "b1p", "b2n", "b2p")
 
@@ -363,7 +365,7 @@ BALANCED = SUMMING + ("frp", "frn", "b1n", "b1p", "b2n", "b2p")
 def track_order(nets):
     order = ["VSS"]
     for net in SUMMING:
-        if net in nets or PAIRS[net] in nets:
+        if net in nets or PAIRS.get(net) in nets:
             order += [net, "VSS"]
     if order == ["VSS"] and "VSS" not in nets:
         order = []
@@ -470,7 +472,7 @@ def draw(rows):
     # otherwise turn into a slow differential tail.
     for row in channels:
         for net in SUMMING:
-            both = row.net_x.get(net, []) + row.net_x.get(PAIRS[net], [])
+            both = row.net_x.get(net, []) + row.net_x.get(PAIRS.get(net), [])
             if both:
                 row.span = getattr(row, "span", {})
                 row.span[net] = [min(both), max(both)]
