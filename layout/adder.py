@@ -3,18 +3,20 @@ import sys
 import klayout.db as db
 
 # device sizes: W and L of one schematic instance, its copies, and the fingers drawn for all copies
+# Mirror fingers keep the width of their reference device, because the kit's models are not
+# linear in W: two 4 um fingers of the VBP mirror carry 17% more than one 8 um device at ss_cold.
 SIZES = {
     # ota_add
     "tb_sink": (2, 1, 1, 1),
     "tb_diode": (40, 1, 1, 2),
     "tail_fix": (40, 1, 14, 28),
     "in": (800, 1.5, 1, 32),
-    "ld_src": (8, 1, 1, 2),
+    "ld_src": (8, 1, 1, 1),
     "ld_diode": (4, 8, 1, 1),
     "ld": (56, 8, 1, 4),
     "out": (80, 1.5, 1, 4),
-    "src": (8, 1, 8, 16),
-    "cm_ref_src": (16, 1, 1, 4),
+    "src": (8, 1, 8, 8),
+    "cm_ref_src": (16, 1, 1, 1),
     "cm_ref": (2, 2, 1, 1),
     "cm_sense": (2, 2, 1, 1),
     "cm_mirror": (20, 0.5, 1, 2),
@@ -327,13 +329,14 @@ def build():
     # OTA, PMOS side on VDD
     tail_contacts, tail_fingers = pairs("T" * 7 + "D" + "T" * 7,
                                         {"T": ("tail_fix", "vbt", "tail"), "D": ("tb_diode", "vbt", "vbt")}, "VDD")
-    vbp = {"L": ("ld_src", "VBP", "vld"), "C": ("cm_ref_src", "VBP", "cmref"),
-           "P": ("src", "VBP", "OUTP"), "N": ("src", "VBP", "OUTN")}
-    src_contacts, src_fingers = pairs("C" + "PNNP" * 4 + "LC", vbp, "VDD")
+    src_contacts, src_fingers = pairs("PNNP" * 2, {"P": ("src", "VBP", "OUTP"), "N": ("src", "VBP", "OUTN")}, "VDD")
+    src_contacts.append("vld")
+    src_fingers.append(("ld_src", "VBP"))
     cm_contacts, cm_fingers = pairs("TTTMTTTT", {"T": ("tail_cm", "pg", "tail"), "M": ("cm_mirror", "pg", "pg")}, "VDD")
     rows.append(("p", [
         ("mos", False, tail_contacts, tail_fingers),
         ("mos", False, src_contacts, src_fingers),
+        ("mos", False, ["VDD", "cmref"], [("cm_ref_src", "VBP")]),
         ("mos", False, cm_contacts, cm_fingers),
         ("mos", False, ["OUTP", "sa_p"], [("tr_p", "trb")]),
         ("mos", False, ["OUTN", "sa_n"], [("tr_p", "trb")]),
