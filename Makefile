@@ -8,7 +8,7 @@ CORNER ?= tt
 
 BENCHES := channel selftest offset gain_ratio noise settling stability startup review_imbalance review_field
 
-.PHONY: all rtl layout test unit rtl-smoke signoff sim sweep crossings $(BENCHES) clean
+.PHONY: all rtl layout picture test unit rtl-smoke signoff sim sweep crossings $(BENCHES) clean
 
 all: rtl layout
 
@@ -24,6 +24,10 @@ layout: build/layout/adder.gds
 build/layout/adder.gds: layout/adder.py
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/adder.py $@
+
+# the picture in the layout notes
+picture: build/layout/adder.gds
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/adder.gds doc/adder_layout.png
 
 build/rtl/ctrl_smoke.vvp: rtl/ranzo_ctrl.sv tests/rtl/ctrl_smoke.sv
 	mkdir -p build/rtl

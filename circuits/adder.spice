@@ -1,4 +1,5 @@
 * Chopped SC amplifier, gain 8 on V1 + V2, bottom-plate sampled
+.include ota_add.spice
 .include sc_cell.spice
 .subckt adder IN1P IN1N IN2P IN2N OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CH VCMI VCMO VBN VBP VDD VSS
 
