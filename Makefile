@@ -47,27 +47,27 @@ signoff: rtl layout
 	$(SIGNOFF) run signoff/adder.toml
 
 # one conversion at the typical corner
-sim: rtl layout
+sim: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER) --at bfield_mt=10
 
 # transfer curve at the typical corner, outside CI
 SWEEP_FIELDS := -19,-14.25,-9.5,-4.75,0,4.75,9.5,14.25,19
 
-sweep: rtl layout
+sweep: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at bfield_mt=$(SWEEP_FIELDS)
 
 # each block's short bench at the crossing corners, outside CI, one corner at a time
 CROSSINGS := ss_cold_low_rc ff_hot_low_vdd ss_low_rc ff_high_rc
 CROSSING_BENCHES := startup stability settling gain_ratio
 
-crossings: rtl layout
+crossings: rtl
 	sed 's|signoff/ranzo.limits.toml|benches/crossings.limits.toml|' $(CONFIG) > build/crossings.toml
 	for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim build/crossings.toml $(CROSSING_BENCHES) --corner $$corner > build/crossings_$$corner.log 2>&1; \
 		status=$$?; cat build/crossings_$$corner.log; [ $$status -eq 0 ] || exit $$status; \
 	done
 
-$(BENCHES): rtl layout
+$(BENCHES): rtl
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 clean:

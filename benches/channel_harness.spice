@@ -18,6 +18,7 @@
 .include circuits/plate_source.spice
 .include circuits/spin_matrix.spice
 .include circuits/hbridge.spice
+.include circuits/ota_add.spice
 .include circuits/ota_sub.spice
 .include circuits/ota_int.spice
 .include circuits/adder.spice
