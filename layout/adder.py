@@ -3,20 +3,22 @@ import sys
 import klayout.db as db
 
 # device sizes: W and L of one schematic instance, its copies, and the fingers drawn for all copies
-# Mirror fingers keep the width of their reference device, because the kit's models are not
+# Mirror fingers keep the width of the fingers they copy, because the kit's models are not
 # linear in W: two 4 um fingers of the VBP mirror carry 17% more than one 8 um device at ss_cold.
+# The copies of the tail diode (ld_src, cm_ref_src) are therefore 20 um fingers like the diode's
+# own, which also keeps them within 15 um of a tap.
 SIZES = {
     # ota_add
     "tb_sink": (2, 1, 1, 1),
     "tb_diode": (40, 1, 1, 2),
     "tail_fix": (40, 1, 14, 28),
     "in": (800, 1.5, 1, 32),
-    "ld_src": (8, 1, 1, 1),
-    "ld_diode": (4, 8, 1, 1),
+    "ld_src": (80, 1, 1, 4),
+    "ld_diode": (8, 8, 1, 1),
     "ld": (56, 8, 1, 4),
     "out": (80, 1.5, 1, 4),
     "src": (8, 1, 8, 8),
-    "cm_ref_src": (16, 1, 1, 1),
+    "cm_ref_src": (80, 1, 1, 4),
     "cm_ref": (2, 2, 1, 1),
     "cm_sense": (2, 2, 1, 1),
     "cm_mirror": (20, 0.5, 1, 2),
@@ -24,8 +26,10 @@ SIZES = {
     "tr_n": (1, 0.15, 1, 1),
     "tr_p": (2, 0.15, 1, 1),
     "tr_c": (1, 0.15, 1, 1),
+    "tr_cp": (2, 0.15, 1, 1),
     "rf_o": (1, 0.15, 1, 1),
     "rf_b": (1, 0.15, 1, 1),
+    "rf_bp": (2, 0.15, 1, 1),
     "buf_n": (0.5, 0.15, 1, 1),
     "buf_p": (1, 0.15, 1, 1),
     # sc_cell
@@ -321,27 +325,29 @@ def build():
         ("mos", True, ["cmc", "sb_p", "cmref", "sb_n", "cmc"],
          [("tr_c", "tr"), ("rf_b", "rf"), ("rf_b", "rf"), ("tr_c", "tr")]),
         ("mos", False, ["tr", "VSS", "trb"], [("buf_n", "PH1B"), ("buf_n", "PH1")]),
-        ("mos", False, ["VSS", "rf"], [("buf_n", "PH2B")]),
+        ("mos", False, ["rf", "VSS", "rfb"], [("buf_n", "PH2B"), ("buf_n", "PH2")]),
         ("res", "d1p", "zp"),
         ("res", "d1n", "zn"),
     ]))
 
     # OTA, PMOS side on VDD
-    tail_contacts, tail_fingers = pairs("T" * 7 + "D" + "T" * 7,
-                                        {"T": ("tail_fix", "vbt", "tail"), "D": ("tb_diode", "vbt", "vbt")}, "VDD")
+    # the diode's copies sit symmetrically about it at the ends of the tail
+    tail_contacts, tail_fingers = pairs("LC" + "T" * 7 + "D" + "T" * 7 + "CL",
+                                        {"T": ("tail_fix", "vbt", "tail"), "D": ("tb_diode", "vbt", "vbt"),
+                                         "L": ("ld_src", "vbt", "vld"), "C": ("cm_ref_src", "vbt", "cmref")},
+                                        "VDD")
     src_contacts, src_fingers = pairs("PNNP" * 2, {"P": ("src", "VBP", "OUTP"), "N": ("src", "VBP", "OUTN")}, "VDD")
-    src_contacts.append("vld")
-    src_fingers.append(("ld_src", "VBP"))
     cm_contacts, cm_fingers = pairs("TTTMTTTT", {"T": ("tail_cm", "pg", "tail"), "M": ("cm_mirror", "pg", "pg")}, "VDD")
     rows.append(("p", [
         ("mos", False, tail_contacts, tail_fingers),
         ("mos", False, src_contacts, src_fingers),
-        ("mos", False, ["VDD", "cmref"], [("cm_ref_src", "VBP")]),
         ("mos", False, cm_contacts, cm_fingers),
         ("mos", False, ["OUTP", "sa_p"], [("tr_p", "trb")]),
         ("mos", False, ["OUTN", "sa_n"], [("tr_p", "trb")]),
+        ("mos", False, ["cmc", "sb_p", "cmref", "sb_n", "cmc"],
+         [("tr_cp", "trb"), ("rf_bp", "rfb"), ("rf_bp", "rfb"), ("tr_cp", "trb")]),
         ("mos", False, ["tr", "VDD", "trb"], [("buf_p", "PH1B"), ("buf_p", "PH1")]),
-        ("mos", False, ["VDD", "rf"], [("buf_p", "PH2B")]),
+        ("mos", False, ["rf", "VDD", "rfb"], [("buf_p", "PH2B"), ("buf_p", "PH2")]),
     ]))
 
     # input pair in its own well on the tail
