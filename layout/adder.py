@@ -365,8 +365,9 @@ def build():
 # bottom plates' common mode, the chop lines), so every XN and XP track and spine line runs
 # between VSS shields and never beside another net. The outputs get the same, against PH1, and
 # so do the bias lines, because a clock edge on VBN or VBP recovers through the bias block
-# slowly enough to move the OTA's gain error inside the settling window.
-SUMMING = ("XN", "XP", "OUTP", "OUTN", "VBN", "VBP", "VCMI", "VCMO")
+# slowly enough to move the OTA's gain error inside the settling window. The tail diode's line
+# vbt is one of them, because it also sets the first-stage loads and the CMFB reference.
+SUMMING = ("XN", "XP", "OUTP", "OUTN", "VBN", "VBP", "vbt", "VCMI", "VCMO")
 PAIRS = {"XN": "XP", "XP": "XN", "OUTP": "OUTN", "OUTN": "OUTP"}
 BALANCED = SUMMING + ("frp", "frn", "b1n", "b1p", "b2n", "b2p")
 
