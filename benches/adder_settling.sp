@@ -5,6 +5,9 @@ Ranzo adder settling: the drawn adder in the amplify phase against the same netl
 
 * 0.01% of the adder's 5.4 mV output is 540 nV, so the tolerances are tight.
 .options reltol=1e-6 vntol=1e-10 abstol=1e-15
+* KLU, as in the whole-pair settling bench, because the default solver's gmin and source
+* stepping fail at ff_cold since the OTA took its loads from the tail diode.
+.option klu
 
 * The plates step from -full scale to +full scale in the PH2 before the sample at 7.5 us, and
 * the amplify phase under test starts at 8 us. Eight clocks bring the amplifiers' common mode
