@@ -14,7 +14,7 @@ The picture is made by ``make picture`` (``layout/picture.py``).
 Floorplan
 ---------
 
-The cell is 316 um wide and 529 um tall (167,500 um2). Everything is placed in rows, and
+The cell is 318 um wide and 537 um tall (170,700 um2). Everything is placed in rows, and
 under every row there is a channel of horizontal met2 tracks with one track for each net of the
 row. Transistor terminals come down to their tracks on met1 stubs, and capacitor plates on met3
 (bottom plate) and met4 (top plate) tabs. Nets that appear in more than one channel, and every
@@ -40,7 +40,8 @@ the top of their spine lines. From the bottom up the rows are:
      - OTA NMOS side: first-stage loads, output stage, tail bias sink, CMFB devices and switches,
        phase buffers, the two Miller resistors
    * - 14
-     - OTA PMOS side on VDD: tail mirror, VBP mirrors, steered tail, CMFB PMOS switches
+     - OTA PMOS side on VDD: tail mirror with the loads' source and the CMFB reference source,
+       VBP output mirrors, steered tail, PMOS halves of the CMFB switches, phase buffers
    * - 15
      - the lvt input pair in its own n-well, tied to ``tail``
 
@@ -70,11 +71,15 @@ about its centre, so every group has its centroid there.
 In the OTA the input pair is interdigitated A B B A around shared drains, in two halves with the
 gate bars swapped, so XN and XP each have one bar above the fingers and one below. The
 first-stage loads and the output devices are A B B A. The tail diode sits in the middle of the
-28 tail fingers, the steered-tail mirror in the middle of its 14, and the output current sources
-alternate P N N P. Mirror fingers keep the width of the device they copy, because the kit's
-models are not linear in W (doc/notes/adder-layout-mirror-fingers.md).
+28 tail fingers, and the two copies of it that feed the first-stage loads (``xm_ld_src``) and
+the CMFB reference (``xm_cm_ref_src``) sit at both ends of the same strip, two fingers of each
+on either side. The steered-tail mirror is in the middle of its 14 fingers, and the output
+current sources alternate P N N P. Mirror fingers keep the width of the fingers they copy,
+because the kit's models are not linear in W (doc/notes/adder-layout-mirror-fingers.md). The
+tail diode is drawn as two 20 um fingers, so its copies are four 20 um fingers each. That also
+keeps them within 15 um of a tap.
 
-The summing nodes, the outputs and the bias lines (VBN, VBP, VCMI, VCMO) run between VSS
+The summing nodes, the outputs and the bias lines (VBN, VBP, vbt, VCMI, VCMO) run between VSS
 shields in every channel and in the spine, and both sides of XN and XP, and of OUTP and OUTN,
 get the same track spans and spine heights. A neighbour that moves while the OTA amplifies
 otherwise reaches one summing node only. The first extraction showed this as a 1.8 mV output
@@ -85,7 +90,7 @@ compared to its mirror on the other (b1n and b1p, frp and frn, and so on).
 Checks
 ------
 
-The figures are from ``signoff run signoff/adder.toml -j 2`` at commit 138ee73, on the extracted
+The figures are from ``signoff run signoff/adder.toml -j 2`` at commit eff99b0, on the extracted
 layout (capacitance only). The schematic that LVS compares has no wire loads. The subtractor
 keeps its estimated loads in its own file, on the plate nets that ``sc_cell`` now brings out.
 
@@ -99,14 +104,16 @@ keeps its estimated loads in its own file, on the plate nets that ``sc_cell`` no
    * - LVS, Magic and netgen
      - match
    * - Extraction
-     - 7158 fF of wiring capacitance in all
+     - 7482 fF of wiring capacitance in all
    * - Planted fault (``tests/faults/adder_array_map.patch``)
      - caught by LVS
 
 The settling bench (``benches/adder_settling.sp``) is the method of the whole-pair
 ``settling`` bench on the adder alone: bias from ``bias``, clocks from ``clockgen``, plates
 through 2 kOhm and 0.5 pF, one integrator tracking unit as the load, and the final value from
-the same netlist with PH2 held for 5 us. The row asks for at most 450 ns.
+the same netlist with PH2 held for 5 us. It runs on KLU like the whole-pair bench, because the
+default solver finds no operating point at ff_cold with the current OTA. The row asks for at
+most 450 ns.
 
 .. list-table::
    :header-rows: 1
@@ -116,30 +123,34 @@ the same netlist with PH2 held for 5 us. The row asks for at most 450 ns.
      - error at 450 ns (%)
      - held output drift over the last us (uV)
    * - tt
-     - 254.2
-     - -0.0012
-     - 0.010
+     - 243.0
+     - 0.0003
+     - 0.004
    * - ss_hot
      - not printed
      - 
-     - 0.302
+     - 0.226
    * - ss_cold
-     - 386.0
-     - -0.0080
-     - 0.016
+     - 416.8
+     - -0.0087
+     - 0.007
    * - ff_cold
-     - 185.3
-     - -0.0016
-     - 0.010
+     - 173.1
+     - -0.0002
+     - 0.002
 
-At ss_hot the held output drifts by 0.30 uV in the last microsecond, where the bench allows
+At ss_hot the held output drifts by 0.23 uV in the last microsecond, where the bench allows
 0.054 uV, so the bench prints no figure and the row stands in ``signoff/pending``. Leakage at
-125 C walks the common mode of the summing nodes and of the outputs, and the feedback plates frp and frn couple to XN and XP with about 1.4 fF of
-difference, which turns that into a differential drift. Taken against a line through the drift,
-the output at 450 ns is within 0.0004% of its final value. The same bench on the schematic
-settles in 202, 280 and 203 ns at tt, ss_hot and ss_cold. The extracted adder is slower mainly
-because of the summing-node and output wiring.
+125 C walks the common mode of the summing nodes and of the outputs, and the feedback plates
+frp and frn couple to XN and XP with about 1.4 fF of difference, which turns that into a
+differential drift. Against the 5 us value the output at 450 ns is off by -0.017%.
 
-One ``signoff run signoff/adder.toml -j 2`` at commit 138ee73 took 4.0 minutes on two cores
-and 7.9 CPU-minutes (user plus system time of the command), nearly all of it in the four
+The extracted adder is slower than the schematic mainly because of its wiring. At ss_cold the
+schematic settles in 210.6 ns, and the extracted netlist with every wiring capacitor removed in
+211.8 ns. Before vbt was shielded, the extracted adder took 483.8 ns there, because ``trb``
+ran beside vbt and every PH1 edge then also moved the loads and the CMFB reference
+(doc/notes/adder-layout-vbt-shield.md).
+
+One ``signoff run signoff/adder.toml -j 2`` at commit eff99b0 took 3.7 minutes on two cores
+and 6.8 CPU-minutes (user plus system time of the command), nearly all of it in the four
 settling runs. Its verdict is SIGNOFF OPEN, with the ss_hot item pending.

@@ -18,7 +18,7 @@ Ranzo is a ratiometric Hall-sensor readout IP on SKY130 for a contactless curren
 
 The figures below are from the schematic (every block as transistors with junction areas and estimated wire loads). Unless a line names another run, they come from the CI run of commit 18b84c9 on a clean clone: `.ci/run`, which calls `make test` and so `signoff run signoff/ranzo.toml`, on an 8-core machine. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Every miss stands in `signoff/pending` with its reason.
 
-The adder is drawn by `layout/adder.py` (`make layout`) and signed off on its own by `signoff run signoff/adder.toml`: no DRC errors in KLayout's deck or Magic's, an LVS match, and extracted settling of 254, 386 and 185 ns at tt, ss_cold and ff_cold (commit 138ee73). At ss_hot its held output drifts past what the bench allows, which stands in `signoff/pending`. The floorplan, the matching and the figures are in `doc/adder_layout.rst`.
+The adder is drawn by `layout/adder.py` (`make layout`) and signed off on its own by `signoff run signoff/adder.toml`: no DRC errors in KLayout's deck or Magic's, an LVS match, and extracted settling of 243, 417 and 173 ns at tt, ss_cold and ff_cold (commit eff99b0). At ss_hot its held output drifts past what the bench allows, which stands in `signoff/pending`. The floorplan, the matching and the figures are in `doc/adder_layout.rst`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
