@@ -67,8 +67,12 @@ def read_table(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasurementError(f"{path}: time goes back")
+    # At a breakpoint ngspice can take two points closer together than wrdata's digits, which
+    # then print the same time. The later one is the state after the event, so it is kept.
+    data = data[np.append(steps > 0, True)]
     # wrdata repeats the time scale where it writes it as a vector too
     table = {}
     for index, name in enumerate(header):

@@ -133,6 +133,30 @@ def test_conversion_of_a_run(tmp_path, code):
     assert conversion.figures("offset", result)["offset_ut"] == pytest.approx(code * 20000, abs=0.1)
 
 
+def test_repeated_time_keeps_the_later_point(tmp_path):
+    table = synthetic_table(0.5, 16)
+    index = len(table["time"]) // 2
+    repeated = {name: np.insert(values, index + 1, values[index]) for name, values in table.items()}
+    repeated["xdut.intp"][index] += 0.1
+    path = tmp_path / "conversion.dat"
+    write_table(path, repeated)
+    read = conversion.read_table(str(path))
+    assert len(read["time"]) == len(table["time"])
+    assert read["xdut.intp"][index] == pytest.approx(table["xdut.intp"][index])
+    result = conversion.conversion(read, 16)
+    assert result["code"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_time_going_back_fails(tmp_path):
+    table = synthetic_table(0.5, 16)
+    index = len(table["time"]) // 2
+    table["time"][index] = table["time"][index - 2]
+    path = tmp_path / "conversion.dat"
+    write_table(path, table)
+    with pytest.raises(conversion.MeasurementError, match="time goes back"):
+        conversion.read_table(str(path))
+
+
 def test_too_short_run_fails(tmp_path):
     path = tmp_path / "conversion.dat"
     write_table(path, synthetic_table(0.5, 8))

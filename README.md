@@ -63,7 +63,8 @@ The per-bench figures are from single runs at tt measured with `rusage` (doc/not
 | Command | What it does |
 |---|---|
 | `make sim` | one whole-channel conversion at 10 mT at the typical corner; the figures print on the terminal and the code is in the run's `post.log` |
-| `make test` | the unit tests, the controller's smoke run in Icarus, and `signoff run signoff/ranzo.toml` |
+| `make test` | the unit tests, the controller's smoke run in Icarus, `signoff run signoff/ranzo.toml` and `signoff run signoff/adder.toml` |
+| `make layout` | the adder's GDS in `build/layout/`, from `layout/adder.py` |
 | `make BENCH CORNER=NAME` | one bench at one corner, for example `make settling CORNER=ss_hot` |
 | `make crossings` | each block's short bench at the four crossing corners of `doc/crossings.rst`, outside CI |
 | `make sweep` | `channel` at tt over nine fields from -19 to +19 mT, outside CI |
@@ -71,7 +72,7 @@ The per-bench figures are from single runs at tt measured with `rusage` (doc/not
 
 `.ci/run` installs what the tests import and calls `make test`.
 
-The project needs these tools on the path: ngspice 45 with its XSPICE code models and the Icarus shim for `d_cosim`, Icarus Verilog, Python 3 with NumPy, and `signoff`, the project's sign-off command, with the SKY130 PDK under `PDK_ROOT`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list in `signoff/pending`, which CI prints.
+The project needs these tools on the path: ngspice 45 with its XSPICE code models and the Icarus shim for `d_cosim`, Icarus Verilog, Python 3 with NumPy, a Python with the `klayout` module (`PYTHON_EXE`) for the layout, KLayout, Magic and Netgen for the adder's checks, and `signoff`, the project's sign-off command, with the SKY130 PDK under `PDK_ROOT`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list in `signoff/pending`, which CI prints.
 
 ## Layout of the tree
 
