@@ -183,9 +183,10 @@ which are not built yet, so they stand on the pending list.
      - serious
      - ``bias`` sets VCMI near 0.45 V and VCMO near 0.55 V; the OTAs have lvt PMOS input
        pairs, the switches are single NMOS and the comparator has PMOS inputs.
-     - At ss_cold ``gain_ratio`` reads +0.047%, ``channel`` -0.76% and +0.45% of full scale at
-       +10 and -10 mT, and ``selftest`` -1.35% of the quarter-scale code (CI run of commit
-       18b84c9).
+     - At ss_cold ``gain_ratio`` reads +0.047%, ``channel`` -0.12% and +0.07% of full scale at
+       +10 and -10 mT, and ``selftest`` -0.26% of the quarter-scale code (CI run of commit
+       c62e00b). At ss, -40 C and 1.62 V with low R and C the short benches hold after the OTAs'
+       common-mode fix (``doc/crossings.rst``).
    * - 13
      - Plate-side NMOS switches are nearly off at 0.7 V at ss_cold.
      - serious
@@ -197,16 +198,18 @@ which are not built yet, so they stand on the pending list.
      - serious
      - The subtractor is five adder cells and the reference branch four signal cells, switches
        and wire loads included.
-     - ``gain_ratio``: 0 at tt, +0.090% at ss_hot, +0.047% at ss_cold, -0.036% at ff_cold.
+     - ``gain_ratio``: 0 at tt, +0.093% at ss_hot, +0.047% at ss_cold, -0.037% at ff_cold (CI
+       run of commit c62e00b).
    * - 15
      - ``ota_int``'s common-mode loop had 31 to 38 degrees, its output sat at the rail after
        reset, and ``ota_add`` latched at ff_cold.
      - serious
      - The CMFB steers at most half the load and starts from a defined level; the bottom plates
        are parked in phase 2.
-     - ``stability``: least common-mode margin 63.1 deg (ss_hot, adder in phase 1), ``ota_int``
-       at least 71.2 deg (ff_cold). ``startup``: 0 us at every corner. ``channel`` converts at ss_hot (-0.34% and
-       +0.32%); at ff_cold it does not finish within 30 minutes (pending).
+     - ``stability``: least common-mode margin 69.0 deg (ss_hot), ``ota_int`` at least 71.2 deg
+       (ff_cold). ``startup``: 0 us at every corner. ``channel`` converts at ss_hot (-0.21% and
+       +0.24%); at ff_cold it does not finish within 30 minutes (pending). All from the CI run
+       of commit c62e00b.
    * - 16
      - ``settling``, ``gain_ratio`` and ``stability`` took their references from ideal sources.
      - serious
@@ -217,17 +220,18 @@ which are not built yet, so they stand on the pending list.
      - serious
      - The final value comes from the same netlist with phase 2 held for 5 us, and the error at
        450 ns is printed.
-     - ``settling``: the adder settles in 202, 280, 203 and 146 ns (tt, ss_hot, ss_cold,
-       ff_cold), with at most 0.0015% left at 450 ns; the subtractor in 318, 440, 339 and 232
-       ns. The planted fault (12 pF in place of the adder OTA's 2 pF) settles in 1384 ns at tt
-       (``signoff sim`` on a patched copy, commit 08b75c1).
+     - ``settling``: the adder settles in 209, 286, 211 and 150 ns (tt, ss_hot, ss_cold,
+       ff_cold), the subtractor in 326, 449, 349 and 237 ns (CI run of commit c62e00b). The
+       planted fault (12 pF in place of the adder OTA's 2 pF) is caught in the same run. The
+       extracted adder alone settles in 243, 418 and 173 ns at tt, ss_cold and ff_cold, and at
+       ss_hot its held output drifts too much for a figure (pending).
    * - 18
      - Stability was measured on hand-made copies of the networks.
      - serious
      - The real adder, subtractor and integrator netlists with their choppers and the
        comparator as load, phases held, with a probe inserted at each OTA's output stage.
-     - ``stability``: least differential margin 74.8 deg (ss_hot, integrator in phase 2),
-       ``ota_int`` DC gain 94.8 dB at ss_hot.
+     - ``stability``: least differential margin 74.6 deg (ss_hot), ``ota_int`` DC gain
+       95.1 dB at ss_hot (CI run of commit c62e00b).
    * - 19
      - ``gain_ratio`` mixed a step into one side only.
      - moderate
@@ -240,8 +244,9 @@ which are not built yet, so they stand on the pending list.
      - serious
      - Every whole-channel run measures each control edge against the phase that uses it, and
        its measurement fails under 5 ns. ``edges.sp`` is removed.
-     - ``channel``: least margin 9.2 ns at tt, 12.2 ns at ss_hot and 14.0 ns at ss_cold (CI
-       run of commit 18b84c9); ff_cold does not finish. The unit tests plant an edge inside its phase and an IRST inside the window,
+     - ``channel``: least margin 9.7 ns at tt, 11.9 ns at ss_hot and 14.3 ns at ss_cold, and
+       ``selftest`` 7.4 ns at ff_cold (CI run of commit c62e00b); ``channel`` at ff_cold does not
+       finish. The unit tests plant an edge inside its phase and an IRST inside the window,
        and both must fail.
    * - 21
      - ICH changed inside phase 1, and a 10 ns transfer delay in the integrator hid a 1.6%
@@ -265,17 +270,17 @@ which are not built yet, so they stand on the pending list.
      - The offset budget left out the mean.
      - serious
      - Mean at most 100 uT and 3 sigma at most 200 uT, with a share for each mechanism.
-     - ``residual_offset`` over 12 samples at tt: mean 84.5 uT, within its 100 uT share, and
-       sigma 208.0 uT, three times its 67 uT (commit d8b8b2f), so the row misses (pending).
-       ``doc/offset_budget.rst`` gives each mechanism's trial run; together they explain about
-       73 uT of the sigma.
+     - ``residual_offset`` over 12 samples at tt: mean -32.0 uT, within its 100 uT share, and
+       sigma 143.6 uT, twice its 67 uT (CI run of commit c62e00b), so the row misses (pending).
+       ``doc/offset_budget.rst`` gives each mechanism's trial run and the three mends; the best
+       figure is 407.8 uT (commit 5f0029e).
    * - 25
      - CI took 96 minutes and 583 CPU-minutes.
      - serious
      - ``offset`` runs 2 bits and ``selftest`` 8; the levers are measured one by one in
        ``doc/notes/channel-cpu-levers.md``.
      - The README gives each bench's CPU-minutes from the named run. The whole run still
-       needs more than 200 CPU-minutes (pending), and ``doc/notes/channel-cpu-levers.md``
+       needs more than 200 CPU-minutes (374 in the CI run of commit c62e00b, pending), and ``doc/notes/channel-cpu-levers.md``
        records each lever tried.
    * - 26
      - The two phase clocks were not declared as such in the flow.
@@ -293,6 +298,6 @@ which are not built yet, so they stand on the pending list.
      - No bench measured the code's absolute gain, about +2% at tt in the first cut.
      - serious
      - An absolute-gain budget of 0.75% at every corner.
-     - ``doc/transfer.rst`` takes the gain from ``conversion`` at +10 and -10 mT: low by 1.3%
-       at tt, 0.66% at ss_hot and 1.26% at ss_cold (per-bit figures), so the budget holds only
-       at ss_hot. ``make sweep`` has not been run yet (pending).
+     - ``doc/transfer.rst`` takes the gain from ``conversion`` at +10 and -10 mT: low by 0.33%
+       at tt, 0.45% at ss_hot and 0.19% at ss_cold (CI run of commit c62e00b), within the
+       budget. ``make sweep`` has not been run yet (pending).

@@ -16,47 +16,57 @@ Ranzo is a ratiometric Hall-sensor readout IP on SKY130 for a contactless curren
 
 ## Results
 
-The figures below are from the schematic (every block as transistors with junction areas and estimated wire loads). Unless a line names another run, they come from the CI run of commit 18b84c9 on a clean clone: `.ci/run`, which calls `make test` and so `signoff run signoff/ranzo.toml`, on an 8-core machine. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Every miss stands in `signoff/pending` with its reason.
-
-The adder is drawn by `layout/adder.py` (`make layout`) and signed off on its own by `signoff run signoff/adder.toml`: no DRC errors in KLayout's deck or Magic's, an LVS match, and extracted settling of 243, 417 and 173 ns at tt, ss_cold and ff_cold (commit eff99b0). At ss_hot its held output drifts past what the bench allows, which stands in `signoff/pending`. The floorplan, the matching and the figures are in `doc/adder_layout.rst`.
+The figures below are from the schematic (every block as transistors with junction areas; estimated wire loads everywhere except inside the adder, see below). Unless a line names another run, they come from the CI run of commit c62e00b on a clean clone with an empty HOME: `.ci/run`, which calls `make test` and so `signoff run signoff/ranzo.toml` and `signoff run signoff/adder.toml`, on an 8-core machine. Both printed SIGNOFF OPEN. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Every miss stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Conversion, 128 clocks, +10 / -10 mT (% of full scale) | within 1.5 | **-1.66** / +0.51 | -0.34 / +0.32 | -0.76 / +0.45 | not finished in 30 min |
-| Residual offset, 12 mismatch samples at tt (uT) | mean plus 3 sigma within 300 | **mean 85.1, sigma 207.3, so 707.1** | | | |
-| Gain ratio against tt at 27 C (%) | within 0.3 | 0.000 | +0.090 | +0.047 | -0.036 |
-| Test-mode code at zero field (% of the quarter-scale code) | within 3 | -0.35 | -0.61 | -1.35 | -0.24 |
-| Input-referred noise over 1 kHz, estimate from .noise plus kT/C (uT rms) | at most 200 | 190.2 | | | |
-| Adder settling to 0.01% (ns) | at most 450 | 202 | 280 | 203 | 146 |
-| Subtractor settling to 0.01% (ns) | (printed beside the adder) | 318 | 440 | 339 | 232 |
-| Supply power, coil excluded (mW) | at most 6 | 5.26 | | | |
-| Least differential phase margin (deg) | at least 45 | 76.9 | 74.8 | 81.6 | 76.8 |
-| Least common-mode phase margin (deg) | at least 45 | 72.0 | 63.1 | 78.8 | 71.2 |
-| `ota_int` DC gain (dB) | 80 at ss_hot | 99.1 | 94.8 | 100.5 | 100.9 |
+| Conversion, 128 clocks, +10 / -10 mT (% of full scale) | within 1.5 | -0.17 / +0.16 | -0.21 / +0.24 (see below) | -0.12 / +0.07 | **not finished in 30 min** |
+| Residual offset, 12 mismatch samples at tt (uT) | within 300 at 3 sigma | **mean -32.0, sigma 143.6, so 462.7** | | | |
+| Gain ratio against tt at 27 C (%) | within 0.3 | 0.000 | +0.093 | +0.047 | -0.037 |
+| Test-mode code at zero field (% of the quarter-scale code) | within 3 | -0.67 | -0.10 | -0.26 | +0.06 |
+| Input-referred noise over 1 kHz, estimate from .noise plus kT/C (uT rms) | at most 200 | 190.3 | | | |
+| Adder settling to 0.01% (ns) | at most 450 | 209 | 286 | 211 | 150 |
+| Subtractor settling to 0.01% (ns) | (printed beside the adder) | 326 | 449 | 349 | 237 |
+| Supply power, coil excluded (mW) | at most 6 | 5.18 | | | |
+| Least differential phase margin (deg) | at least 45 | 76.9 | 74.6 | 81.4 | 76.8 |
+| Least common-mode phase margin (deg) | at least 45 | 72.8 | 69.0 | 78.9 | 71.2 |
+| `ota_int` DC gain (dB) | 80 at ss_hot | 99.2 | 95.1 | 100.6 | 101.0 |
 | Bias settling after the supply ramp (us) | at most 5 | 0 | 0 | 0 | 0 |
 | Least VDD - V(ICOIL) in start-up (V) | above 0 | 1.56 | 1.29 | 1.38 | 1.81 |
-| Least control-edge margin in `channel` (ns) | at least 5 | 9.2 | 12.2 | 14.0 | 7.4 in `selftest`; `channel` not finished |
+| Least control-edge margin (ns) | at least 5 | 9.7 | 11.9 | 14.3 | 7.4 in `selftest` |
 
-Figures in bold miss their row. The residual offset is the sample standard deviation over the 12 samples; each sample reads 2 live bits. The planted fault (`tests/faults/adder_ota_cc.patch`, 12 pF of compensation in the adder's OTA in place of 2 pF) settles in 1384 ns at tt on a patched copy (`signoff sim`, commit 08b75c1), and the CI run's fault check caught it (1 of 1 faults, 194 s).
+Figures in bold miss their row. The residual offset is the worse of mean plus and minus 3 sigma, with the sample standard deviation over the 12 samples; each sample reads 2 live bits. Its best figure so far is 407.8 uT (commit 5f0029e), after three recorded mends (`doc/offset_budget.rst`). The planted fault (`tests/faults/adder_ota_cc.patch`, 12 pF of compensation in the adder's OTA in place of 2 pF) was caught by the CI run's fault check (1 of 1, 135 s).
 
-The whole-channel runs at ff_cold cost about twice as much per clock edge as at tt, because every gate of the digital side switches faster, so they do not finish within the bench's 30 minutes (doc/notes/channel-ff-cold-edge-cost.md). At ss_hot a whole-channel run used to stall on stale KLU pivots; the harness now sets `pivrel=0.1`, and ss_hot runs as fast as tt (doc/notes/channel-ss-hot-solver-pivots.md). The conversion at tt and +10 mT misses because its first bit after the integrator's reset reads 6.4 mV off, which looks numerical and is not yet explained (doc/notes/channel-first-bit-tt.md). The code's absolute gain from the two fields, per corner, is in `doc/transfer.rst`; it is low by 0.7 to 1.3%, against a budget of 0.75%. The residual offset's budget by mechanism is in `doc/offset_budget.rst`, and the short benches at four crossing corners are in `doc/crossings.rst`, where the adder and subtractor OTAs fail at ss, -40 C, 1.62 V with low R and C.
+In the CI run, the two `channel` runs at ss_hot finished but their measurement stopped on one time stamp that `wrdata` printed twice (doc/notes/conversion-repeated-time.md). The measurement now keeps the later point, and the ss_hot figures above are those two data files read again with the measurement of commit cb39530. That commit and the ones after it change only the measurement, its tests and documents.
+
+The whole-channel runs at ff_cold do not finish within the bench's 30 minutes, because every switching gate takes about twice the Newton iterations there (doc/notes/channel-ff-cold-edge-cost.md). The code's absolute gain from the two fields is within its 0.75% budget at tt, ss_hot and ss_cold (`doc/transfer.rst`). The residual offset's budget by mechanism is in `doc/offset_budget.rst`. The short benches at four crossing corners are in `doc/crossings.rst`. Every row holds there except the adder's settling at ff, 125 C and 1.62 V, where leakage leaves no stable final value.
+
+### The drawn adder
+
+The adder is drawn by `layout/adder.py` (`make layout`) and signed off on its own by `signoff run signoff/adder.toml`. In the same CI run it passed DRC in KLayout's deck and Magic's, LVS and capacitance-only extraction (170,736 um2, 7.5 pF of wiring), and its planted fault (`tests/faults/adder_array_map.patch`) was caught. Its settling row, on the extracted adder alone with its real loads, is met at three corners:
+
+| Extracted adder | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Settling to 0.01% (ns) | at most 450 | 243 | **no figure** | 418 | 173 |
+
+At ss_hot the output held in the amplify phase drifts by 0.23 uV in its last microsecond, more than the bench allows, from leakage at 125 C and a 1.4 fF imbalance between the feedback plates' couplings. The floorplan, the matching and the figures are in `doc/adder_layout.rst`. The channel's own benches still simulate the adder's schematic, which is the LVS reference and so carries no estimated wire loads. Switching them to the extraction is pending, because its drawn fingers make every run slower.
 
 ### Run time
 
-The CI run took 61.6 minutes on 8 cores and 382 CPU-minutes (user plus system time of `.ci/run`, of which the unit tests and the smoke run take well under one), with the `spec` group at 3491 s and the fault at 194 s. Two whole-channel runs at ff_cold reached the bench's time limit and count in full.
+The CI run took 61.7 minutes on 8 cores and 374 CPU-minutes (user plus system time of `.ci/run`, which covers both sign-off runs, the unit tests and the smoke run). `signoff run signoff/ranzo.toml` took 3460 s for its rows and 135 s for the fault; `signoff run signoff/adder.toml` took about 2 minutes. The whole is over its 200 CPU-minute budget, which stands in `signoff/pending`.
 
-| Bench | Runs in a whole run | CPU-minutes in a whole run, at tt rates |
+| Bench | Runs in a whole run | CPU-minutes in a whole run |
 |---|---|---|
-| `channel` (140 us) | 8 | about 155, more at ff_cold, where each run stops at 30 min |
-| `selftest` (75 us) | 4 | about 42 |
-| `offset` (27 us, xtrtol 1) | 12 | about 80 |
+| `channel` (140 us) | 8 | about 100 at tt rates, plus 60 for the two ff_cold runs that stop at 30 min |
+| `selftest` (75 us) | 4 | about 35 |
+| `offset` (27 us, xtrtol 1) | 12 | about 76 |
 | `gain_ratio` (28 clocks, each corner beside its own tt reference) | 7 | about 46 |
-| `settling` (13 us), and again for the planted fault | 4 + 4 | about 32 |
+| `settling` (13 us), and again for the planted fault | 4 + 4 | about 20 |
 | `stability` | 4 | 9 |
-| `noise` | 1 | 1.4 |
-| `startup` | 4 | 0.5 |
+| `noise`, `startup` | 1, 4 | 2 |
+| `signoff/adder.toml` | 4 | 7 |
 
-The per-bench figures are from single runs at tt measured with `rusage` (doc/notes/channel-cpu-levers.md), scaled by the number of runs; `offset` takes 1.75 times its former cost since it runs at xtrtol 1. One 140 us whole-channel run takes about 19 CPU-minutes at tt against the 8 that the plan asks for, and the whole run is over its 200 CPU-minute budget, which stands in `signoff/pending`.
+The `channel` figure scales the 752 CPU-seconds of one tt run on commit 23c7dbc, the `offset` figure is the 75.9 CPU-minutes of a 12-sample run on commit 5f0029e, and the others come from single runs at tt measured with `rusage` (doc/notes/channel-cpu-levers.md), scaled by the number of runs. The adder's line is from one run of `signoff run signoff/adder.toml -j 2` on commit eff99b0.
 
 ## Using it
 

@@ -14,3 +14,7 @@ KLU is now set in `benches/settling.sp`. On the same circuits it gives the same 
 | ff_cold | KLU | 129 | 150.35 | 237.49 |
 
 The tt default run is `signoff sim` of the bench; the KLU runs are copies of its generated deck with only `.option klu` added, run by ngspice alone.
+
+## At tt after the clock generator's change
+
+In the CI run of commit c62e00b, which also carries the clock generator's hold-off change and the integrator's chopper reorder, the `settling` run at tt failed all three stepping methods with KLU too and used the transient fallback. It printed 208.5 ns, against 208.4 ns from the run above whose operating point converged, so the settled state is the same, but the bench still depends on the solver finding its start. The item stands in `signoff/pending` until the bench has a start-up path of its own.
