@@ -7,6 +7,76 @@ field for 25 mA, and whatever settling and switch charge take from one branch an
 The plan budgets 0.75% of gain error at every corner for all of these together, so that the
 conversion holds within 1.5% of full scale across +-20 mT with the rest left for offset.
 
+Transfer curve at tt
+--------------------
+
+``make sweep`` runs ``channel`` at tt over nine fields from -19 to +19 mT (``signoff sim
+signoff/ranzo.toml channel --corner tt --at bfield_mt=-19,-14.25,-9.5,-4.75,0,4.75,9.5,14.25,19``).
+It was run outside CI on commit 7a739d7, schematic, eight runs side by side and the ninth after
+them, in 32 minutes and 157 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field (mT)
+     - Code
+     - Count of 16
+     - DAC step (mV)
+     - Error (% of full scale)
+   * - -19.00
+     - -0.9279
+     - 6
+     - 42.662
+     - +2.21%
+   * - -14.25
+     - -0.7106
+     - 3
+     - 42.608
+     - +0.19%
+   * - -9.50
+     - -0.4741
+     - 4
+     - 42.601
+     - +0.09%
+   * - -4.75
+     - -0.2472
+     - 6
+     - 43.250
+     - -0.97%
+   * - +0.00
+     - -0.0014
+     - 8
+     - 42.607
+     - -0.14%
+   * - +4.75
+     - +0.2370
+     - 10
+     - 42.600
+     - -0.05%
+   * - +9.50
+     - +0.4736
+     - 12
+     - 42.606
+     - -0.14%
+   * - +14.25
+     - +0.7111
+     - 13
+     - 42.603
+     - -0.14%
+   * - +19.00
+     - +0.9466
+     - 15
+     - 42.634
+     - -0.34%
+
+From -14.25 to +14.25 mT the error stays within 0.2% of full scale, and +19 mT reads -0.34%,
+except at -4.75 mT, where
+the run's DAC step reads 43.25 mV against 42.60 mV in the others and the error -0.97%. At
+-19 mT the loop did not hold its residue: the count is 6 of 16 where about 1 is expected, the
+integrator's differential output reaches -0.48 V, and the error is +2.2%, beyond the 1.5% that
+the conversion rows allow at 10 mT. Neither has been looked into yet, so the sweep stands in
+``signoff/pending``.
+
 Two-point gain at the sign-off corners
 --------------------------------------
 
