@@ -300,4 +300,5 @@ which are not built yet, so they stand on the pending list.
      - An absolute-gain budget of 0.75% at every corner.
      - ``doc/transfer.rst`` takes the gain from ``conversion`` at +10 and -10 mT: low by 0.33%
        at tt, 0.45% at ss_hot and 0.19% at ss_cold (CI run of commit c62e00b), within the
-       budget. ``make sweep`` has not been run yet (pending).
+       budget. ``make sweep`` (commit 7a739d7) holds 0.2% from -14.25 to +14.25 mT but
+       reads +2.2% at -19 mT (pending).

@@ -39,7 +39,7 @@ Figures in bold miss their row. The residual offset is the worse of mean plus an
 
 In the CI run, the two `channel` runs at ss_hot finished but their measurement stopped on one time stamp that `wrdata` printed twice (doc/notes/conversion-repeated-time.md). The measurement now keeps the later point, and the ss_hot figures above are those two data files read again with the measurement of commit cb39530. That commit and the ones after it change only the measurement, its tests and documents.
 
-The whole-channel runs at ff_cold do not finish within the bench's 30 minutes, because every switching gate takes about twice the Newton iterations there (doc/notes/channel-ff-cold-edge-cost.md). The code's absolute gain from the two fields is within its 0.75% budget at tt, ss_hot and ss_cold (`doc/transfer.rst`). The residual offset's budget by mechanism is in `doc/offset_budget.rst`. The short benches at four crossing corners are in `doc/crossings.rst`. Every row holds there except the adder's settling at ff, 125 C and 1.62 V, where leakage leaves no stable final value.
+The whole-channel runs at ff_cold do not finish within the bench's 30 minutes, because every switching gate takes about twice the Newton iterations there (doc/notes/channel-ff-cold-edge-cost.md). The code's absolute gain from the two fields is within its 0.75% budget at tt, ss_hot and ss_cold (`doc/transfer.rst`). The transfer curve at tt from `make sweep` (commit 7a739d7) is within 0.2% of full scale from -14.25 to +14.25 mT, but -19 mT reads +2.2% and -4.75 mT -0.97%, which stand in `signoff/pending`. The residual offset's budget by mechanism is in `doc/offset_budget.rst`. The short benches at four crossing corners are in `doc/crossings.rst`. Every row holds there except the adder's settling at ff, 125 C and 1.62 V, where leakage leaves no stable final value.
 
 ### The drawn adder
 
