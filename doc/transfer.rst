@@ -69,13 +69,23 @@ them, in 32 minutes and 157 CPU-minutes.
      - 42.634
      - -0.34%
 
-From -14.25 to +14.25 mT the error stays within 0.2% of full scale, and +19 mT reads -0.34%,
-except at -4.75 mT, where
-the run's DAC step reads 43.25 mV against 42.60 mV in the others and the error -0.97%. At
--19 mT the loop did not hold its residue: the count is 6 of 16 where about 1 is expected, the
-integrator's differential output reaches -0.48 V, and the error is +2.2%, beyond the 1.5% that
-the conversion rows allow at 10 mT. Neither has been looked into yet, so the sweep stands in
-``signoff/pending``.
+From -14.25 to +14.25 mT the error stays within 0.2% of full scale, and +19 mT reads -0.34%.
+The two misses were read bit by bit from the runs' data files with the functions of
+``benches/conversion.py``:
+
+- At -19 mT a d = 0 bit moves the residue by only +2 to +4 mV, so the loop needs long runs of
+  d = 0. The comparator gave d = 1 in bits 3, 5, 8, 11 and 14 although the residue before each
+  was between -79 and -389 mV, so the residue walked down to -467 mV over the window. The
+  integrator loses a small fraction of its residue at each chopper change (see the offset
+  budget), and with residues this large that loss reaches about 2% of full scale. Why the
+  comparator disagrees with the bit-boundary residue there is not yet known. One suspect is
+  that the strobe sees the integrator before the bit's last transfer has landed.
+- At -4.75 mT every bit moves by +32.5 mV (d = 0) or -52.7 mV (d = 1) except bit 6, a d = 1 bit
+  that moved -60.3 mV. That is the pattern of a decision that changed after the integrator had
+  taken it, as in the tt first-bit note. It raises the fitted DAC step to 43.25 mV and gives the
+  -0.97%.
+
+Both stand in ``signoff/pending``.
 
 Two-point gain at the sign-off corners
 --------------------------------------
