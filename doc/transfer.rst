@@ -74,8 +74,8 @@ The two misses were read bit by bit from the runs' data files with the functions
 ``benches/conversion.py``:
 
 - At -19 mT a d = 0 bit moves the residue by only +2 to +4 mV, so the loop needs long runs of
-  d = 0. The comparator gave d = 1 in bits 3, 5, 8, 11 and 14 although the residue before each
-  was between -79 and -389 mV, so the residue walked down to -467 mV over the window. The
+  d = 0. The comparator gave d = 1 in bits 4, 6, 9, 12 and 15 although the residue before each
+  was between -79 and -385 mV, so the residue walked down to -467 mV over the window. The
   integrator loses a small fraction of its residue at each chopper change (see the offset
   budget), and with residues this large that loss reaches about 2% of full scale. Why the
   comparator disagrees with the bit-boundary residue there is not yet known. One suspect is
