@@ -48,8 +48,8 @@ xm_in_n_3 d1p INN tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 ad=232 as=232 
 
 * first-stage loads
 * The loads and the CMFB reference copy the tail's own diode, so the steered half of the tail
-* stays half whichever way the bias currents split. From VBP they ran 31% high against the fixed
-* half at ss, -40 C with low R and C, and the loop ran out of range with the outputs near VDD.
+* stays half whichever way the bias currents split. From VBP they rose 31% at ss, -40 C with low
+* R and C where the fixed half rose 24%, and the loop ran out of range with the outputs near VDD.
 xm_ld_src vld vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; 20 uA, twice the tail diode
 xm_ld_diode vld vld VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; at w = 4 the narrow-width bin made the loads 5 to 7% strong
 xm_ld_p d1p vld VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=8 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; 600 uA, long for gain and low gm
