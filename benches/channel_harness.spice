@@ -66,3 +66,4 @@ XDUT vdd 0 clk rst_n test wsel1 wsel0 p1a p1b p1c p1d p2a p2b p2c p2d icoil c1a 
 + v(xdut.ch) v(xdut.ss) v(xdut.sr) v(xdut.ich) v(xdut.pol) v(xdut.byp)
 + v(bext) v(done) v(count13) v(count12) v(count11) v(count10) v(count9) v(count8) v(count7)
 + v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
++ v(bs) v(xdut.xcmp.armed) v(xdut.xcmp.closed)

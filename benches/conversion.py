@@ -22,6 +22,11 @@ COLUMNS = {
     "field": "bext",
     "done": "done",
     "rst_n": "rst_n",
+    "ph1": "xdut.ph1",
+    "ph2_early": "xdut.ph2e",
+    "armed": "xdut.xcmp.armed",
+    "window_closed": "xdut.xcmp.closed",
+    "bitstream": "bs",
 }
 COUNT_COLUMNS = [f"count{bit}" for bit in range(13, -1, -1)]
 
@@ -30,10 +35,23 @@ COUNT_COLUMNS = [f"count{bit}" for bit in range(13, -1, -1)]
 PHASE_COLUMNS = {"ph1": ("xdut.ph1", "xdut.ph1e"), "ph2": ("xdut.ph2", "xdut.ph2e")}
 CONTROLS = {
     "ph1": ["xdut.s0", "xdut.s90", "xdut.s180", "xdut.s270", "xdut.ch", "xdut.ss", "xdut.sr",
-            "xdut.ich", "xdut.irst", "xdut.pol", "xdut.byp", "xdut.d"],
-    "ph2": ["xdut.stben"],
+            "xdut.ich", "xdut.pol", "xdut.byp", "xdut.d"],
+    "ph2": ["xdut.stben", "xdut.irst"],
 }
 EDGE_MARGIN_MIN_NS = 5.0
+
+# The integrator latches these in the last few ns of phase 2 (phase 2 high, its early copy low),
+# so they must also keep clear of that window.
+LATCH_CONTROLS = ["xdut.ss", "xdut.sr", "xdut.d", "xdut.ich"]
+
+# The comparator's SR latch listens only at the start of phase 2. A decision edge must follow the
+# rise of a phase 2 that strobed or reset the comparator by at most this much, and a decision
+# against a residue larger than the limit is wrong whatever the comparator's offset.
+DECISION_DEADLINE_S = 50e-9
+WRONG_DECISION_RESIDUE_V = 50e-3
+
+# the controller's copy of d is read this long after the rise of phase 1 that captures it
+CAPTURE_AFTER_S = 50e-9
 
 # sampling instants around a strobe: the residue just before it, and the decision in the first
 # integration of the bit it feeds, after the controller has captured it at the rising edge of phase 1
@@ -126,6 +144,25 @@ def phase_intervals(time, signals, threshold):
     return starts, ends
 
 
+def latch_window_intervals(table, threshold):
+    """Intervals in which the integrator latches its controls, from the fall of phase 2's early
+    copy to the fall of phase 2. Taken from the two falling edges, so that the two phases rising
+    a few ps apart make no window at the start of phase 2."""
+    time = table["time"]
+    starts = falling_edges(time, column(table, COLUMNS["ph2_early"]), threshold)
+    ends = falling_edges(time, column(table, COLUMNS["ph2"]), threshold)
+    if starts.size == 0 or ends.size == 0:
+        raise MeasurementError("phase 2 or its early copy never falls")
+    windows = []
+    for start in starts:
+        after = ends[ends >= start]
+        if after.size:
+            windows.append((start, after[0]))
+    if not windows:
+        raise MeasurementError("phase 2 never falls after its early copy")
+    return np.array([w[0] for w in windows]), np.array([w[1] for w in windows])
+
+
 def edge_margins(edges, starts, ends):
     """Distance of each edge to the nearest phase boundary, negative inside a high interval."""
     margins = []
@@ -147,23 +184,93 @@ def edge_margins(edges, starts, ends):
 
 
 def control_margins(table):
-    """Least margin in ns of each control's edges after reset release, by control name."""
+    """Least margin in ns of each control's edges after reset release, by control name.
+
+    Controls are measured against the phase that uses them, and the integrator's controls also
+    against its latch window, under the name NAME/latch.
+    """
     time = table["time"]
     half = 0.5 * float(np.median(column(table, COLUMNS["vdd"])))
     released = rising_edges(time, column(table, COLUMNS["rst_n"]), half)
     if released.size == 0:
         raise MeasurementError("reset is never released")
+    windows = {phase: phase_intervals(time, [column(table, name) for name in PHASE_COLUMNS[phase]], half)
+               for phase in CONTROLS}
+    windows["latch"] = latch_window_intervals(table, half)
+    checks = [(name, phase, name) for phase, controls in CONTROLS.items() for name in controls]
+    checks += [(name, "latch", f"{name}/latch") for name in LATCH_CONTROLS]
     result = {}
-    for phase, controls in CONTROLS.items():
-        starts, ends = phase_intervals(time, [column(table, name) for name in PHASE_COLUMNS[phase]], half)
-        for name in controls:
-            edges = crossings(time, column(table, name), half)
-            edges = edges[edges > released[0]]
-            if edges.size == 0:
-                continue
-            result[name] = float(edge_margins(edges, starts, ends).min() * 1e9)
+    for name, window, key in checks:
+        edges = crossings(time, column(table, name), half)
+        edges = edges[edges > released[0]]
+        if edges.size == 0:
+            continue
+        result[key] = float(edge_margins(edges, *windows[window]).min() * 1e9)
     if not result:
         raise MeasurementError("no control moves after reset release")
+    return result
+
+
+def decision_checks(table):
+    """Counts of the comparator's decision faults after reset release.
+
+    A strobe fires at a rise of phase 2 with the strobe enabled and the integrator not shorted.
+    For each, the decision held when the integrator's latch window closes must equal the
+    controller's capture, must have resolved before the comparator's own window closed, and must
+    agree in sign with a residue of more than WRONG_DECISION_RESIDUE_V. Every decision edge must
+    follow a phase 2 that strobed or reset the comparator by at most DECISION_DEADLINE_S.
+    """
+    time = table["time"]
+    half = 0.5 * float(np.median(column(table, COLUMNS["vdd"])))
+    released = rising_edges(time, column(table, COLUMNS["rst_n"]), half)
+    if released.size == 0:
+        raise MeasurementError("reset is never released")
+    decision = column(table, COLUMNS["decision"])
+    stben = column(table, COLUMNS["stben"])
+    irst = column(table, COLUMNS["irst"])
+    ph2 = column(table, COLUMNS["ph2"])
+    rises = rising_edges(time, ph2, half)
+    falls = falling_edges(time, ph2, half)
+    closes = rising_edges(time, column(table, COLUMNS["window_closed"]), half)
+    captures = rising_edges(time, column(table, COLUMNS["ph1"]), half)
+    rises = rises[rises > released[0]]
+    if rises.size == 0:
+        raise MeasurementError("phase 2 never rises after reset release")
+
+    enabled = sample(time, stben, rises - RESIDUE_BEFORE_S) > half
+    resetting = sample(time, irst, rises + 0.5 * DECISION_DEADLINE_S) > half
+    result = {"strobes": 0, "unresolved": 0, "late_edges": 0, "capture_mismatches": 0,
+              "wrong_decisions": 0}
+    differential = column(table, COLUMNS["intp"]) - column(table, COLUMNS["intn"])
+    bitstream = column(table, COLUMNS["bitstream"])
+    armed = column(table, COLUMNS["armed"])
+    for rise, strobe in zip(rises, enabled):
+        close = closes[closes > rise]
+        fall = falls[falls > rise]
+        capture = captures[captures > rise]
+        if close.size == 0 or fall.size == 0 or capture.size == 0:
+            break
+        if not strobe or sample(time, irst, close[0]) > half:
+            continue
+        result["strobes"] += 1
+        if sample(time, armed, close[0] - 0.5e-9) > half:
+            result["unresolved"] += 1
+        held = sample(time, decision, fall[0] - 0.5e-9) > half
+        if (sample(time, bitstream, capture[0] + CAPTURE_AFTER_S) > half) != held:
+            result["capture_mismatches"] += 1
+        residue = sample(time, differential, rise - RESIDUE_BEFORE_S)
+        if abs(residue) > WRONG_DECISION_RESIDUE_V and held != (residue > 0):
+            result["wrong_decisions"] += 1
+    if result["strobes"] == 0:
+        raise MeasurementError("the comparator is never strobed")
+
+    allowed = rises[enabled | resetting]
+    for edge in crossings(time, decision, half):
+        if edge <= released[0]:
+            continue
+        before = allowed[allowed <= edge]
+        if before.size == 0 or edge - before[-1] > DECISION_DEADLINE_S:
+            result["late_edges"] += 1
     return result
 
 
@@ -271,6 +378,59 @@ def figures(mode, result):
     raise MeasurementError(f"unknown mode {mode}")
 
 
+DECISION_FAULTS = {
+    "unresolved": "decisions unresolved when the comparator's window closed",
+    "late_edges": f"decision edges later than {DECISION_DEADLINE_S * 1e9:g} ns after a strobe",
+    "capture_mismatches": "decisions held by the integrator that differ from the controller's capture",
+    "wrong_decisions": f"decisions against a residue of more than {WRONG_DECISION_RESIDUE_V * 1e3:g} mV",
+}
+
+
+def report(path, mode, bits, check_count=False, out=None, err=None):
+    """Prints the figures of one run and every fault found; returns (figures, result, passed).
+
+    figures and result are None where the data could not be measured at all.
+    """
+    out = out or sys.stdout
+    err = err or sys.stderr
+    try:
+        table = read_table(path)
+        result = conversion(table, bits)
+        values = figures(mode, result)
+        margins = control_margins(table)
+        decisions = decision_checks(table)
+    except MeasurementError as error:
+        print(f"conversion: {error}", file=err)
+        return None, None, False
+    print(f"* code {result['code']:.5f}, count {result['count']} of {bits}, "
+          f"DAC step {result['dac_step_mv']:.3f} mV, field {result['field_mt']:.2f} mT", file=out)
+    if check_count and result["controller_count"] != result["count"]:
+        print(f"conversion: COUNT reads {result['controller_count']}, the strobes give {result['count']}",
+              file=err)
+        return None, result, False
+    worst = min(margins, key=margins.get)
+    print("* least edge margin by control (ns): "
+          + ", ".join(f"{name.split('.')[-1]} {value:.1f}" for name, value in margins.items()), file=out)
+    print(f"* {decisions['strobes']} strobes checked after reset release", file=out)
+    values["edge_margin_ns"] = margins[worst]
+    values["unresolved_decisions"] = decisions["unresolved"]
+    values["late_decision_edges"] = decisions["late_edges"]
+    values["capture_mismatches"] = decisions["capture_mismatches"]
+    values["wrong_decisions"] = decisions["wrong_decisions"]
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", file=out)
+    passed = True
+    if margins[worst] < EDGE_MARGIN_MIN_NS:
+        print(f"conversion: {worst} changes {margins[worst]:.2f} ns from the phase that uses it, "
+              f"under {EDGE_MARGIN_MIN_NS:g} ns", file=err)
+        passed = False
+    for key, text in DECISION_FAULTS.items():
+        if decisions[key]:
+            print(f"conversion: {decisions[key]} {text}", file=err)
+            passed = False
+    return values, result, passed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["channel", "selftest", "offset"])
@@ -280,31 +440,8 @@ def main(argv=None):
     parser.add_argument("--data", default=None, help="wrdata file (default: conversion.dat in SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "conversion.dat")
-    try:
-        table = read_table(path)
-        result = conversion(table, args.bits)
-        values = figures(args.mode, result)
-        margins = control_margins(table)
-    except MeasurementError as error:
-        print(f"conversion: {error}", file=sys.stderr)
-        return 1
-    print(f"* code {result['code']:.5f}, count {result['count']} of {args.bits}, "
-          f"DAC step {result['dac_step_mv']:.3f} mV, field {result['field_mt']:.2f} mT")
-    if args.check_count and result["controller_count"] != result["count"]:
-        print(f"conversion: COUNT reads {result['controller_count']}, the strobes give {result['count']}",
-              file=sys.stderr)
-        return 1
-    worst = min(margins, key=margins.get)
-    print("* least edge margin by control (ns): "
-          + ", ".join(f"{name.split('.')[-1]} {value:.1f}" for name, value in margins.items()))
-    values["edge_margin_ns"] = margins[worst]
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    if margins[worst] < EDGE_MARGIN_MIN_NS:
-        print(f"conversion: {worst} changes {margins[worst]:.2f} ns from the phase that uses it, "
-              f"under {EDGE_MARGIN_MIN_NS:g} ns", file=sys.stderr)
-        return 1
-    return 0
+    _, _, passed = report(path, args.mode, args.bits, args.check_count)
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

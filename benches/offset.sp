@@ -7,9 +7,7 @@ VFIELD bext 0 0
 
 .control
 set num_threads=1
-* xtrtol 1 rather than the harness's 3. At 3 the comparator's regenerated latch can jump to its
-* other state inside the integrator's latch window, and a 2-bit window then holds one decision.
-set xtrtol=1
+set xtrtol=3
 tran 2n 27.2u 0 20n
 set wr_singlescale
 set wr_vecnames

@@ -29,15 +29,23 @@ def synthetic_table(code, bits, step=0.04, vdd=1.8, current=1.5e-3, dropped=1):
     time = np.arange(0, (dropped + bits + 3) * 8 * period, 5e-9)
     clock = (time % period) / period
     ph2 = np.where((clock > 0.505) & (clock < 0.995), vdd, 0.0)
-    # the controller changes decision, residue and reset at the strobes, late in each bit
+    # the controller changes decision and residue at the strobes, late in each bit
     segment = np.floor((time - 7.52e-6) / (8 * period)).astype(int) + 1
     position = np.floor(((time - 0.01e-6) % (8 * period)) / period).astype(int)
     stben = np.where(position == 7, vdd, 0.0)
-    irst = np.where(segment < dropped, vdd, 0.0)
+    # the start-up short ends at the rise of phase 1 before the first live strobe
+    irst = np.where(time < 7.005e-6 + 8 * period * (dropped - 1), vdd, 0.0)
     live = np.clip(segment - dropped, 0, bits + 1)
     decision = np.where(decisions[live] == 1, vdd, 0.0)
     differential = np.where(segment < dropped, 0.0, residues[np.clip(segment - dropped + 1, 0, bits + 2)])
     count_bits = [(int(decisions[:bits].sum()) >> bit) & 1 for bit in range(13, -1, -1)]
+    # the controller captures d at the next rise of phase 1, 485 ns after the decision
+    captured = np.clip(np.floor((time - 8.005e-6) / (8 * period)).astype(int) + 1 - dropped, 0, bits + 1)
+    bitstream = np.where(decisions[captured] == 1, vdd, 0.0)
+    # the comparator's window is open for 35 ns from the rise of phase 2, and armed drops 5 ns
+    # after a strobed phase 2 rises
+    closed = np.where((clock > 0.505) & (clock < 0.54), 0.0, vdd)
+    armed = np.where((clock > 0.51) & (clock < 0.995) & (position == 7), 0.0, vdd)
     table = {
         "time": time,
         "vdd": np.full(time.size, vdd),
@@ -50,6 +58,9 @@ def synthetic_table(code, bits, step=0.04, vdd=1.8, current=1.5e-3, dropped=1):
         "xdut.intn": 0.9 - differential / 2,
         "bext": np.full(time.size, 20.0 * code),
         "done": np.full(time.size, vdd),
+        "bs": bitstream,
+        "xdut.xcmp.closed": closed,
+        "xdut.xcmp.armed": armed,
     }
     for name, value in zip(conversion.COUNT_COLUMNS, count_bits):
         table[name] = np.full(time.size, vdd * value)
@@ -260,3 +271,149 @@ def test_missing_control_fails():
     del table["xdut.pol"]
     with pytest.raises(conversion.MeasurementError, match="xdut.pol"):
         conversion.control_margins(table)
+
+
+def write_and_check(tmp_path, table):
+    path = tmp_path / "conversion.dat"
+    write_table(path, table)
+    return conversion.decision_checks(conversion.read_table(str(path))), path
+
+
+def strobe_times(table):
+    return conversion.strobes(table)[0]
+
+
+def test_clean_run_has_no_decision_faults(tmp_path):
+    checks, path = write_and_check(tmp_path, synthetic_table(0.5, 16))
+    assert checks["strobes"] >= 16
+    assert all(checks[key] == 0 for key in ("unresolved", "late_edges", "capture_mismatches", "wrong_decisions"))
+    assert conversion.main(["channel", "--check-count", "--data", str(path)]) == 0
+
+
+def test_late_decision_edge_fails(tmp_path):
+    # the decision after one strobe moves 60 ns after phase 2 rises instead of 15 ns
+    table = synthetic_table(0.5, 16)
+    time = table["time"]
+    strobe = strobe_times(table)[5]
+    inside = (time > strobe + 10e-9) & (time < strobe + 60e-9)
+    before = table["xdut.d"][np.searchsorted(time, strobe - 2e-9)]
+    after = table["xdut.d"][np.searchsorted(time, strobe + 100e-9)]
+    assert before != after
+    table["xdut.d"] = np.where(inside, before, table["xdut.d"])
+    checks, path = write_and_check(tmp_path, table)
+    assert checks["late_edges"] == 1
+    assert conversion.main(["channel", "--data", str(path)]) == 1
+
+
+def test_decision_edge_inside_latch_window_fails(tmp_path):
+    # the decision flips 2.5 ns before phase 2 falls, as a late latch jump would, and the
+    # controller captures the flipped bit; it keeps 12 ns from phase 1, which the phase check
+    # alone passes
+    table = synthetic_table(0.5, 16)
+    time = table["time"]
+    strobe = strobe_times(table)[5]
+    flip = (time > strobe + 487e-9) & (time < strobe + 8e-6 + 15e-9)
+    table["xdut.d"] = np.where(flip, 1.8 - table["xdut.d"], table["xdut.d"])
+    table["bs"] = np.where((time > strobe + 0.5e-6) & (time < strobe + 8.5e-6), 1.8 - table["bs"], table["bs"])
+    path = tmp_path / "conversion.dat"
+    write_table(path, table)
+    read = conversion.read_table(str(path))
+    margins = conversion.control_margins(read)
+    assert margins["xdut.d/latch"] < conversion.EDGE_MARGIN_MIN_NS
+    assert margins["xdut.d"] > 10
+    checks = conversion.decision_checks(read)
+    assert checks["late_edges"] == 1
+    assert checks["capture_mismatches"] == 0
+    assert conversion.main(["channel", "--data", str(path)]) == 1
+
+
+def test_control_in_latch_window_is_measured():
+    # ICH moving 2 ns before phase 2 falls keeps 12 ns from phase 1 but sits in the latch window
+    table = margin_table(0.52, 0.02)
+    time = table["time"]
+    cycle = np.floor(time / 1e-6).astype(int)
+    clock = time / 1e-6 - cycle
+    table["xdut.ich"] = np.where(((cycle + (clock > 0.993)) % 2) == 1, 1.8, 0.0)
+    margins = conversion.control_margins(table)
+    assert margins["xdut.ich/latch"] == pytest.approx(-2.0, abs=0.3)
+    assert margins["xdut.ich"] == pytest.approx(12.0, abs=0.3)
+    assert margins["xdut.ss/latch"] > 400
+
+
+def test_wrong_decision_on_large_residue_fails(tmp_path):
+    table = synthetic_table(0.5, 16)
+    time = table["time"]
+    differential = table["xdut.intp"] - table["xdut.intn"]
+    strobes = strobe_times(table)
+    residues = np.interp(strobes - 1e-9, time, differential)
+    index = int(np.nonzero(np.abs(residues) > 0.06)[0][2])
+    strobe = strobes[index]
+    # flip the decision and its capture together, so only its sign is wrong
+    decision_span = (time > strobe + 15e-9) & (time < strobe + 8e-6 + 15e-9)
+    capture_span = (time > strobe + 0.5e-6) & (time < strobe + 8.5e-6)
+    table["xdut.d"] = np.where(decision_span, 1.8 - table["xdut.d"], table["xdut.d"])
+    table["bs"] = np.where(capture_span, 1.8 - table["bs"], table["bs"])
+    checks, path = write_and_check(tmp_path, table)
+    assert checks["wrong_decisions"] == 1
+    assert checks["capture_mismatches"] == 0
+    assert conversion.main(["channel", "--data", str(path)]) == 1
+
+
+def test_small_residue_either_way_is_not_wrong(tmp_path):
+    # a 40 mV residue decided against its sign is the comparator's offset, not a fault
+    table = synthetic_table(0.5, 16)
+    time = table["time"]
+    strobe = strobe_times(table)[6]
+    window = (time > strobe - 5e-9) & (time < strobe)
+    for sign in (1, -1):
+        shifted = dict(table)
+        shifted["xdut.intp"] = np.where(window, 0.9 + sign * 0.02, table["xdut.intp"])
+        shifted["xdut.intn"] = np.where(window, 0.9 - sign * 0.02, table["xdut.intn"])
+        checks, _ = write_and_check(tmp_path, shifted)
+        assert checks["wrong_decisions"] == 0
+
+
+def test_capture_mismatch_fails(tmp_path):
+    table = synthetic_table(0.5, 16)
+    time = table["time"]
+    strobe = strobe_times(table)[7]
+    capture_span = (time > strobe + 0.5e-6) & (time < strobe + 8.5e-6)
+    table["bs"] = np.where(capture_span, 1.8 - table["bs"], table["bs"])
+    checks, path = write_and_check(tmp_path, table)
+    assert checks["capture_mismatches"] == 1
+    assert conversion.main(["channel", "--data", str(path)]) == 1
+
+
+def test_unresolved_decision_fails(tmp_path):
+    table = synthetic_table(0.5, 16)
+    time = table["time"]
+    strobe = strobe_times(table)[4]
+    table["xdut.xcmp.armed"] = np.where((time > strobe) & (time < strobe + 0.49e-6), 1.8,
+                                        table["xdut.xcmp.armed"])
+    checks, path = write_and_check(tmp_path, table)
+    assert checks["unresolved"] == 1
+    assert conversion.main(["channel", "--data", str(path)]) == 1
+
+
+@pytest.mark.parametrize("name", ["xdut.xcmp.armed", "xdut.xcmp.closed", "bs"])
+def test_missing_decision_column_fails(tmp_path, name):
+    table = synthetic_table(0.5, 16)
+    del table[name]
+    path = tmp_path / "conversion.dat"
+    write_table(path, table)
+    with pytest.raises(conversion.MeasurementError, match=name):
+        conversion.decision_checks(conversion.read_table(str(path)))
+    assert conversion.main(["channel", "--data", str(path)]) == 1
+
+
+def test_never_strobed_fails():
+    table = margin_table(0.52, 0.02)
+    time = table["time"]
+    table.update({"xdut.stben": np.zeros(time.size), "xdut.irst": np.zeros(time.size),
+                  "xdut.d": np.zeros(time.size), "xdut.intp": np.zeros(time.size),
+                  "xdut.intn": np.zeros(time.size), "bs": np.zeros(time.size),
+                  "xdut.xcmp.armed": np.full(time.size, 1.8),
+                  "xdut.xcmp.closed": np.full(time.size, 1.8)})
+    table["xdut.xcmp.closed"][::100] = 0.0
+    with pytest.raises(conversion.MeasurementError, match="never strobed"):
+        conversion.decision_checks(table)
