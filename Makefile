@@ -8,7 +8,7 @@ CORNER ?= tt
 
 BENCHES := channel selftest offset gain_ratio noise settling stability startup review_imbalance review_field
 
-.PHONY: all rtl layout picture test unit rtl-smoke signoff sim sweep crossings $(BENCHES) clean
+.PHONY: all rtl layout picture test unit rtl-smoke signoff sim sweep crossings flow $(BENCHES) clean
 
 all: rtl layout
 
@@ -45,6 +45,10 @@ test: rtl unit rtl-smoke signoff
 signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/adder.toml
+
+# the controller through the stock OpenROAD flow, with its sign-off timing
+flow:
+	$(PYTHON) benches/flow.py build/flow
 
 # one conversion at the typical corner
 sim: rtl
