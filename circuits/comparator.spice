@@ -37,11 +37,11 @@ Xakn armed stopped VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd
 Xakp armed stopped VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * latch window
-* The SR latch takes the decision, and the reset, only while open is high, from the rise of PH2
-* until the ramp below trips. D is therefore frozen from then until the next PH2, through the
-* integrator's latch window at the end of PH2 and the controller's capture at the rise of PH1.
-* A decision still unresolved when the window closes leaves the previous D, and armed then stays
-* high, which the whole-channel measurement counts.
+* The SR latch takes the decision, and the reset, only while the window is open, from the rise
+* of PH2 until the ramp below trips and raises closed. D is therefore frozen from then until the
+* next PH2, through the integrator's latch window at the end of PH2 and the controller's capture
+* at the rise of PH1. A decision still unresolved when the window closes leaves the previous D,
+* and armed then stays high, which the whole-channel measurement counts.
 XRW PH2 window_ramp VSS sky130_fd_pr__res_high_po_0p35 L=58 $ with the MIM, 34 ns to the trip at tt, 24 ns at ff_cold, 49 ns at ss_hot
 XCW window_ramp VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 Xwtn window_late_b window_ramp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, the ramp is slow
@@ -87,10 +87,19 @@ Xgnna latch_n set_n_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29
 Xgnnb latch_n closed VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xgnpa gn_x set_n_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xgnpb latch_n closed gn_x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset of the decision
+* D is cleared only in a PH2 with both RST and STBEN high, which the controller gives only in
+* reset. A one-clock short after a saturated window or a mode change keeps the last decision, so
+* the integrator and the controller go on with the same bit.
+Xsin stben_inv STBEN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsip stben_inv STBEN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xgrna rst_buf rst_inv VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xgrnb rst_buf closed VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgrpa gr_x rst_inv VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgrpb rst_buf closed gr_x VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgrnc rst_buf stben_inv VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgrpa gr_x rst_inv VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+Xgrpb gr_y closed gr_x VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xgrpc rst_buf stben_inv gr_y VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * SR latch
 Xsqpa held latch_n sq_x VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
