@@ -1,0 +1,4 @@
+// A bench that ends without its figure.
+module logic_silent;
+    initial $finish;
+endmodule
