@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/ranzo.toml
 CORNER ?= tt
 
-BENCHES := channel selftest offset gain_ratio noise settling stability startup review_imbalance review_field
+BENCHES := channel selftest offset gain_ratio noise settling stability startup logic review_imbalance review_field
 
 .PHONY: all rtl layout picture test unit rtl-smoke signoff sim sweep crossings flow $(BENCHES) clean
 
