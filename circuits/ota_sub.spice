@@ -4,41 +4,15 @@
 * tail bias
 * The tail copies its own diode at 0.25 uA/um rather than VBP, which sits near 1.3 V of VSG
 * at ss_cold. The low density keeps the tail saturated with the little headroom the pair leaves.
+* Parallel fingers here and in the output sources and the steered tail are one instance each.
+* m makes the copies and mult scales the kit's mismatch draw as for that many separate fingers.
 xm_tb_sink vbt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 10 uA, copy of the VBN diode
 xm_tb_diode vbt vbt VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 0.25 uA/um, near weak inversion
-xm_tail_fix_1 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; fixed half of the tail, 600 uA in all
-xm_tail_fix_2 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_3 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_4 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_5 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_6 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_7 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_8 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_9 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_10 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_11 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_12 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_13 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_14 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_15 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_16 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_17 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_18 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_19 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_20 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_21 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_22 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_23 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_24 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_25 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_26 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_27 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_28 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_29 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_tail_fix_30 tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xm_tail_fix tail vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=30 m=30  ; fixed half of the tail, 600 uA in all, 30 fingers evaluated once
 
 * input pair
 * Body tied to the source, so VSG carries no body effect and the tail keeps its headroom.
+* The pair's fingers stay separate instances, so a mismatch run draws each one as drawn in layout.
 xm_in_p_1 d1n INP tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58  ; 2400 um2 in three parts, gm about 8.5 mS at tt
 xm_in_p_2 d1n INP tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58
 xm_in_p_3 d1n INP tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58
@@ -60,30 +34,8 @@ xm_ld_n d1n vld VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=8 ad=69.6 as=69.6 pd=480
 * the drain voltage that its gain needs.
 xm_out_p OUTN d1p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; 120 uA
 xm_out_n OUTP d1n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; matched to xm_out_p
-xm_src_p_1 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 120 uA, 12 copies of the VBP diode
-xm_src_p_2 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_p_3 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_p_4 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_p_5 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_p_6 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_p_7 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_p_8 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_p_9 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_p_10 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_p_11 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_p_12 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_1 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_2 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_3 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_4 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_5 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_6 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_7 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_8 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_9 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_10 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_11 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_src_n_12 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_src_p OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=12 m=12  ; 120 uA, 12 copies of the VBP diode, 12 fingers evaluated once
+xm_src_n OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=12 m=12  ; 12 fingers evaluated once
 
 * Miller compensation
 x_rz_p d1p zp VSS sky130_fd_pr__res_high_po_0p35 l=0.5  ; nulling resistor, near 1/gm of the output stage
@@ -98,36 +50,7 @@ xm_cm_ref_src cmref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2
 xm_cm_ref cmref cmref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; sets the rest level of cmc
 xm_cm_sense pg cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of xm_cm_ref, 20 uA at rest
 xm_cm_mirror pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; short, to keep the mirror pole above the loop
-xm_tail_cm_1 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; steered half of the tail, 600 uA at rest
-xm_tail_cm_2 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_3 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_4 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_5 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_6 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_7 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_8 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_9 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_10 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_11 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_12 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_13 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_14 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_15 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_16 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_17 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_18 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_19 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_20 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_21 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_22 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_23 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_24 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_25 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_26 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_27 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_28 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_29 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_tail_cm_30 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_tail_cm tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=30 m=30  ; steered half of the tail, 600 uA at rest, 30 fingers evaluated once
 
 * switched-capacitor common-mode feedback
 * The refresh caps join the outputs in PH1, so the amplify phase sees only the fixed caps.

@@ -4,38 +4,11 @@
 + b1n b1p b2n b2p frp frn park
 
 * input capacitors, 8 units of 1 pF on each bottom plate
-x_c1n_1 b1n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1n_2 b1n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1n_3 b1n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1n_4 b1n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1n_5 b1n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1n_6 b1n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1n_7 b1n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1n_8 b1n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1p_1 b1p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1p_2 b1p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1p_3 b1p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1p_4 b1p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1p_5 b1p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1p_6 b1p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1p_7 b1p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c1p_8 b1p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2n_1 b2n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2n_2 b2n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2n_3 b2n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2n_4 b2n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2n_5 b2n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2n_6 b2n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2n_7 b2n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2n_8 b2n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2p_1 b2p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2p_2 b2p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2p_3 b2p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2p_4 b2p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2p_5 b2p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2p_6 b2p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2p_7 b2p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_c2p_8 b2p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* Each plate's units are one instance with m and mult, as for parallel transistor fingers.
+x_c1n b1n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=8 m=8
+x_c1p b1p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=8 m=8
+x_c2n b2n XN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=8 m=8
+x_c2p b2p XP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=8 m=8
 
 * feedback capacitors
 x_cf_n XN frp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -64,10 +37,7 @@ xm_pk_b1p b1p g_amp park VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2
 xm_pk_b2n b2n g_amp park VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm_pk_b2p b2p g_amp park VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm_pk_rst park g_ph1 VCMO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-x_cpark_1 park VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; 4 pF reservoir
-x_cpark_2 park VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_cpark_3 park VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-x_cpark_4 park VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+x_cpark park VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=4 m=4  ; 4 pF reservoir
 
 * summing-node reset, opened early by PH1E
 xm_rst_n XN g_rst VCMI VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; about 200 Ohm at 0.45 V, ss_cold
