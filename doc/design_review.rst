@@ -124,11 +124,11 @@ Cases of the second reading
      - With overload judged on a window of equal bits, 19.5 mT and a 16-bit window trip OVR
        every second window and the bitstream reads 18.75 mT.
      - serious
-     - Overload no longer depends on WSEL: OVR rises and the integrator is shorted only after
-       1024 equal decisions in a row.
-     - Fixed in the controller. The controller's smoke run in Icarus (``make rtl-smoke``) holds
-       an ideal loop at code 0.975 with 16-bit windows for 40 windows: 632 ones of 640 and no
-       OVR. The controller's own bench on the model is not built yet (pending).
+     - Superseded by finding 22 of the first cut's review: OVR marks a window whose bits are
+       all equal, and only windows of 128 bits or more short the integrator after it.
+     - The controller's bench on the model (``logic``) reads 19, 19.5 and 19.8 mT at WSEL 16
+       within 0.001% of full scale with no short, and OVR only on windows that are really all
+       equal; ``logic_bench`` is met with 0 failures (``signoff sim``, commit 96d207c).
    * - R2
      - The plan's bench plate put 1 kOhm from each contact to the centre, so the bias path was
        1 kOhm, not the required 4 kOhm; with the real plate an NMOS bias switch has under 0.6 V
@@ -141,11 +141,14 @@ Cases of the second reading
      - A one-clock integrator short at TEST entry or overload drops one integration out of a
        chopping pattern and leaves a false charge of several counts.
      - serious
-     - The short lasts one whole bit, from one comparator strobe to the next, and the window
-       starts after it.
-     - Fixed in the controller. The Icarus smoke run checks that a TEST entry drops exactly eight
-       integrations in a row, and every whole-channel run starts from such a one-bit short. A
-       TEST entry with a 1 mV subtractor offset on transistors is not simulated yet (pending).
+     - The revised plan keeps a one-clock short, and a TEST or WSEL change restarts the window
+       with the next decision, so the dropped integration belongs to no counted bit. After a
+       saturated window of 128 bits or more the short erases the next window's first
+       integration, and that window counts from its second (R10).
+     - The controller's bench checks every restart (312 changes at 104 offsets inside a bit) and
+       that the bit after a saturation short moves exactly 7/8 of a bit. A TEST entry on
+       transistors with 1 mV of subtractor offset is not simulated (``review_test_entry`` in
+       ``signoff/pending``).
    * - R4
      - Identical bench plates let every row pass with the coil reversal broken.
      - serious
@@ -165,8 +168,8 @@ Findings of the first cut's review
 
 The first cut was read again as at a design review, and the plan was revised. Findings 12 to 28
 are listed with the change made and the run that covers each. Unless a line says otherwise, the
-figures come from the CI run of commit 18b84c9 on the schematic. Findings 22, 23 and 26 concern the controller's bench and flow,
-which are not built yet, so they stand on the pending list.
+figures come from the CI run of commit 18b84c9 on the schematic. Findings 22, 23 and 26 are
+covered by the controller's bench, its reset test and its flow.
 
 .. list-table::
    :header-rows: 1
@@ -259,13 +262,20 @@ which are not built yet, so they stand on the pending list.
      - The overload rule by bits tripped on legal fields.
      - serious
      - OVR marks a saturated window, and only windows of 128 bits or more short the integrator.
-     - The controller's bench on the model is not built yet (pending).
+     - The controller's bench on the model: 25 mT then 10 mT at WSEL 16 and 128, and 19, 19.5
+       and 19.8 mT. OVR marks the saturated windows, 16-bit windows are never shorted, at 128
+       bits the readings are right from the first window after the field returns, and the
+       recovery at WSEL 16 after 3 ms at 25 mT takes 429.8 us (``logic_bench`` met, 0 failures,
+       ``signoff sim``, commit 96d207c).
    * - 23
      - TEST, WSEL and the reset release were asynchronous.
      - moderate
      - Two phase-2 flip-flops on TEST and WSEL, taken at a bit boundary; reset release
        synchronised.
-     - The controller's bench and reset test are not built yet (pending).
+     - The controller's bench changes TEST, WSEL and both together at 104 offsets inside a bit
+       (on each phase 2 edge, +-1 ps, +-1 ns and a 125 ns grid): 312 restarts for 312 changes,
+       and every later window has one mode and one length. The reset test drives 70 releases
+       against the phases and reads no X or Z output (``logic_reset`` met, commit 96d207c).
    * - 24
      - The offset budget left out the mean.
      - serious
@@ -286,7 +296,10 @@ which are not built yet, so they stand on the pending list.
      - The two phase clocks were not declared as such in the flow.
      - moderate
      - Two clocks with their real waveforms.
-     - The controller's flow is not built yet (pending).
+     - ``flow`` declares PH1 and PH2 as two clocks (PH1 high 0 to 490 ns, PH2 500 to 990 ns),
+       d's input delay from the PH2 rise, and output delays that hold each control 5 ns from
+       the phase that uses it. Routed, setup slack 447.9 ns, hold slack 0.29 ns and no route
+       violation at the slow and fast corners with a 5% derate (``signoff sim``, commit 96d207c).
    * - 27
      - Plate settling was understated, and weak sense switches that differ by phase leave the
        plate offset uncancelled.
@@ -302,3 +315,126 @@ which are not built yet, so they stand on the pending list.
        at tt, 0.45% at ss_hot and 0.19% at ss_cold (CI run of commit c62e00b), within the
        budget. ``make sweep`` (commit 7a739d7) holds 0.2% from -14.25 to +14.25 mT but
        reads +2.2% at -19 mT (pending).
+
+Findings of the corners landing's review
+----------------------------------------
+
+The landing that closed most corners and drew the adder was read again. Findings 29 to 31 and
+the revised plan's R6 and R10 are covered by the comparator, the whole-channel measurement, the
+controller and its bench. Findings 32 to 38 and 41 and the cases R7 to R9 concern the drawn
+channel and are not covered yet; each stands in ``signoff/pending`` under the key named. Unless
+a line names another run, the figures are from ``signoff sim`` on the schematic at commit
+96d207c or its circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - The comparator's core stayed regenerated and its SR latch followed it through the whole
+       of PH2, so D could flip at the integrator's latch window; the sweep read +2.21% at
+       -19 mT and -0.97% at -4.75 mT.
+     - serious
+     - The core ends its strobe once the SR latch holds the decision, and the latch listens
+       only from the rise of PH2 until an RC window closes (34 ns at tt, 24 to 49.5 ns over
+       the corners), so D is frozen until the next strobe.
+     - ``channel`` fails on a D edge more than 50 ns after a strobe and on a decision against a
+       residue over 50 mV. At tt, -19 mT now reads +0.338% and +10 mT -0.125%, with no late or
+       wrong decision (commit ca0950c circuits). ``make sweep`` is recorded in
+       ``doc/transfer.rst``. The window's short end at ff_cold stands in pending
+       (``comparator_window_ff_cold``).
+   * - 30
+     - SS, SR, D and ICH were measured against PH1 only, so a D edge 2 ns before PH2 falls
+       read a 10 ns margin.
+     - serious
+     - The measurement also holds them 5 ns from the latch window (from the fall of PH2E to
+       the fall of PH2), and compares D at the window's close with the controller's capture.
+     - Unit tests plant an edge inside the latch window, a late D edge, a wrong decision on a
+       large residue, a capture that differs and an unresolved strobe, and each must fail.
+       At tt the least latch-window margin is 488 ns and no capture differs.
+   * - 31
+     - ``conversion`` was not judged at ff_cold, and the whole-channel time-outs had no
+       headroom.
+     - serious
+     - Every whole-channel bench's time-out is at least twice its slowest run with eight side
+       by side: 140 minutes for ``channel`` (ff_cold takes about 65) and 80 for ``selftest``.
+     - ``conversion`` at ff_cold in the whole run; a single ff_cold run at -10 mT read
+       +0.137% in 65 CPU-minutes (earlier controller). The README gives the CI run's times.
+   * - 32
+     - The subtractor's estimated wire loads are 60 times smaller than the drawn adder cell's.
+     - serious
+     - Loads from the extraction, couplings kept as couplings.
+     - Not covered yet (``subtractor_loads``).
+   * - 33
+     - No whole-channel figure covers the drawn adder.
+     - serious
+     - The adder as a leaf cell with its layout key.
+     - Not covered yet (``adder_in_channel``).
+   * - 34 to 37
+     - Summing nodes on the MIM's metal-3 plate, gate bars contacted at one end, differential
+       nets routed apart, and no centroid check.
+     - serious and moderate
+     - Plates turned, straps, paired routes and a centroid assertion in the script.
+     - Not covered yet (``adder_layout_repairs``).
+   * - 38
+     - The integrator's output chopper loses about 1.2e-3 of the residue at each ICH change.
+     - serious
+     - Cut the loss tenfold while both of ``ota_int``'s stages stay chopped.
+     - Not covered yet (``integrator_chopper_loss``). With the comparator fixed, the sweep's
+       +-19 mT points read +0.34% and the value in ``doc/transfer.rst``.
+   * - 39
+     - ``selftest`` never compares COUNT.
+     - moderate
+     - State the gap.
+     - ``selftest`` still runs 8 bits of a 16-bit window and reads count plus residue; the
+       controller's count over a closed 1024-bit test-mode window is checked on the model
+       (COUNT 640, 0.00% off). The gap stands in pending (``selftest_count``).
+   * - 40
+     - The review table claimed cover that did not exist.
+     - moderate
+     - Pending rows, the controller's rework, figures with their runs.
+     - R3's transistor case and the two review benches stand in pending
+       (``review_test_entry``, ``review_benches``); findings 22, 23 and 26 are covered by the
+       controller's bench, reset test and flow.
+   * - 41
+     - The plate source loses its headroom at ss, -40 C, 1.62 V with low R.
+     - moderate
+     - More headroom, or a bias that does not follow poly R.
+     - Not covered yet (``plate_source_cold_crossing``).
+   * - R6
+     - A self-resetting core strobed at the end of PH1 would be back in reset before a latch
+       that listens only in PH2, so d would never change.
+     - blocking
+     - The strobe and the latch's window both start at the rise of PH2, and each whole-channel
+       run counts strobes left unresolved when the window closes.
+     - Every whole-channel run fails on an unresolved strobe; none at tt, where every strobe
+       resolved within 3.1 ns in the comparator's own bench at the four corners.
+   * - R7
+     - A chopper at ``ota_int``'s first-stage output leaves the second stage's offset
+       unchopped.
+     - serious
+     - Chop both stages, and cut the loss per change by another route.
+     - Not covered yet (``integrator_chopper_loss``).
+   * - R8
+     - Extracted loads lumped to fixed nodes lose the charge that couples to the cell's own
+       bottom plates.
+     - serious
+     - Copy the capacitances net to net, plate 1 and plate 2, P and N apart.
+     - Not covered yet (``subtractor_loads``).
+   * - R9
+     - ``channel``, ``selftest`` and ``offset`` alone fill the CPU budget.
+     - serious
+     - Shares from measured times.
+     - The README gives each bench's CPU-minutes from the CI run; the budget is still missed
+       (``ci_cpu_minutes``).
+   * - R10
+     - IRST set at the rise of PH1 erases the next window's first integration.
+     - minor
+     - That window starts one clock later and counts from its second integration.
+     - The controller's bench checks that the bit after a saturation short moves exactly 7/8 of
+       a bit and that count plus residue follows (``logic_bench`` met).
