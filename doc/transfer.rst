@@ -12,8 +12,105 @@ Transfer curve at tt
 
 ``make sweep`` runs ``channel`` at tt over nine fields from -19 to +19 mT (``signoff sim
 signoff/ranzo.toml channel --corner tt --at bfield_mt=-19,-14.25,-9.5,-4.75,0,4.75,9.5,14.25,19``).
-It was run outside CI on commit 7a739d7, schematic, eight runs side by side and the ninth after
-them, in 32 minutes and 157 CPU-minutes.
+It was run outside CI on the circuits of commit ca0950c (schematic, the comparator that holds
+its decision from the start of PH2 and the reworked controller), the -19 mT point beside the
++10 mT one and the other eight six side by side. Each run's measurement checks every decision
+of its 16 live bits: no D edge later than 50 ns after a strobe, no strobe unresolved when the
+comparator's window closes, the decision held by the integrator equal to the controller's
+capture, and no decision against a residue of more than 50 mV. The last column goes further and
+counts the decisions whose sign is that of the residue before their strobe, whatever its size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field (mT)
+     - Code
+     - Count of 16
+     - DAC step (mV)
+     - Error (% of full scale)
+     - Decision faults
+     - Decisions with the residue's sign
+   * - -19.00
+     - -0.9466
+     - 1
+     - 42.636
+     - +0.34%
+     - 0
+     - 16 of 16
+   * - -14.25
+     - -0.7111
+     - 3
+     - 42.606
+     - +0.14%
+     - 0
+     - 16 of 16
+   * - -9.50
+     - -0.4739
+     - 5
+     - 42.603
+     - +0.11%
+     - 0
+     - 16 of 16
+   * - -4.75
+     - -0.2369
+     - 6
+     - 42.601
+     - +0.06%
+     - 0
+     - 16 of 16
+   * - +0.00
+     - +0.0007
+     - 8
+     - 42.603
+     - +0.07%
+     - 0
+     - 16 of 16
+   * - +4.75
+     - +0.2372
+     - 10
+     - 42.604
+     - -0.03%
+     - 0
+     - 16 of 16
+   * - +9.50
+     - +0.4744
+     - 12
+     - 42.600
+     - -0.06%
+     - 0
+     - 16 of 16
+   * - +14.25
+     - +0.7116
+     - 14
+     - 42.594
+     - -0.09%
+     - 0
+     - 16 of 16
+   * - +19.00
+     - +0.9486
+     - 15
+     - 42.592
+     - -0.14%
+     - 0
+     - 16 of 16
+
+Every decision of the nine runs has the sign of the residue before it, and the measurement
+found no decision fault, so the -19 mT point that read +2.21% and the -4.75 mT point that read
+-0.97% on commit 7a739d7 are gone with the comparator's fix. The residue stays within 82
+mV at every field, where it walked to -467 mV before. The points are schematic figures at tt.
+The integrator's loss at each chopper change (about 1.2e-3 of the residue, doc/offset_budget.rst)
+is still in these runs.
+
+The whole-channel runs since then take the OTAs' parallel fingers and the amplifier cells'
+capacitor units as single instances with ``m`` and ``mult`` (commit ae47641). On a run at tt
+and +10 mT that moved the code by 0.003% of full scale, with the same 16 decisions, so the sweep
+was not run again.
+
+Earlier sweep
+-------------
+
+The same sweep on commit 7a739d7, before the comparator's fix (schematic, eight runs side by
+side and the ninth after them, 32 minutes and 157 CPU-minutes):
 
 .. list-table::
    :header-rows: 1
@@ -69,23 +166,11 @@ them, in 32 minutes and 157 CPU-minutes.
      - 42.634
      - -0.34%
 
-From -14.25 to +14.25 mT the error stays within 0.2% of full scale, and +19 mT reads -0.34%.
-The two misses were read bit by bit from the runs' data files with the functions of
-``benches/conversion.py``:
-
-- At -19 mT a d = 0 bit moves the residue by only +2 to +4 mV, so the loop needs long runs of
-  d = 0. The comparator gave d = 1 in bits 4, 6, 9, 12 and 15 although the residue before each
-  was between -79 and -385 mV, so the residue walked down to -467 mV over the window. The
-  integrator loses a small fraction of its residue at each chopper change (see the offset
-  budget), and with residues this large that loss reaches about 2% of full scale. Why the
-  comparator disagrees with the bit-boundary residue there is not yet known. One suspect is
-  that the strobe sees the integrator before the bit's last transfer has landed.
-- At -4.75 mT every bit moves by +32.5 mV (d = 0) or -52.7 mV (d = 1) except bit 6, a d = 1 bit
-  that moved -60.3 mV. That is the pattern of a decision that changed after the integrator had
-  taken it, as in the tt first-bit note. It raises the fitted DAC step to 43.25 mV and gives the
-  -0.97%.
-
-Both stand in ``signoff/pending``.
+At -19 mT the comparator gave d = 1 in bits 4, 6, 9, 12 and 15 although the residue before each
+was between -79 and -385 mV, and the residue walked down to -467 mV. At -4.75 mT bit 6, a d = 1
+bit, moved the residue 7.6 mV too far. Both were decisions that flipped after the integrator
+had taken them (doc/notes/comparator-decision-window.md). The output chopper was not involved,
+since ICH is + on both sides of a bit boundary.
 
 Two-point gain at the sign-off corners
 --------------------------------------
@@ -205,9 +290,3 @@ integrator, so the figure carries the first bit's 6.4 mV (about 0.9% of full sca
 finished shows more than 0.4 mV on its first bit. A comparator decision against a 57 mV residue
 is not a circuit event, so both look like the numerical latch swaps and solver errors described
 in the notes on the whole-channel time step; they are not yet explained.
-
-The sweep
----------
-
-``make sweep`` runs ``channel`` at tt over nine fields from -19 to +19 mT, outside CI. It has not
-been run on the present circuits yet (nine whole-channel runs, about 170 CPU-minutes). It stands in ``signoff/pending`` until it is run and recorded here.
