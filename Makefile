@@ -8,7 +8,7 @@ CORNER ?= tt
 
 BENCHES := channel selftest offset gain_ratio noise settling stability startup logic review_imbalance review_field
 
-.PHONY: all rtl layout picture test unit rtl-smoke signoff sim sweep crossings flow $(BENCHES) clean
+.PHONY: all rtl layout picture test unit rtl-smoke signoff sim sweep crossings flow plots $(BENCHES) clean
 
 all: rtl layout
 
@@ -49,6 +49,11 @@ signoff: rtl layout
 # the controller through the stock OpenROAD flow, with its sign-off timing
 flow:
 	$(PYTHON) benches/flow.py build/flow
+
+# the datasheet's plots from signoff run folders, outside CI
+plots:
+	$(if $(RUN),,$(error make plots needs RUN=FOLDER, one or more signoff run folders))
+	$(PYTHON) doc/plots.py $(RUN) $(PLOTS_FLAGS)
 
 # one conversion at the typical corner
 sim: rtl
