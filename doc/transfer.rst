@@ -183,11 +183,10 @@ of the bits with each decision give the signal S and the DAC step R, and S / R i
 no reliance on where the window starts or ends. The first bit after the integrator's reset is
 left out of the per-bit figure (see below).
 
-The present circuits, with the integrator's chopper reorder and the OTAs' common-mode fix, were
-run by ``signoff run signoff/ranzo.toml`` in CI on a clean clone (schematic, commit c62e00b).
-At ss_hot that run's measurement stopped on a repeated time stamp, and its two data files were
-read again with the measurement of commit cb39530 (doc/notes/conversion-repeated-time.md).
-The per-bit figure was not worked out for this run.
+The present circuits, with the comparator that holds its decision from the start of PH2, the
+reworked controller and the OTAs' parallel fingers as single instances, were run by ``signoff
+run signoff/ranzo.toml`` in CI on a clean clone (schematic, commit 5e845b3). For the first time
+both ff_cold runs finished, in about 74 minutes each with eight runs side by side.
 
 .. list-table::
    :header-rows: 1
@@ -198,30 +197,28 @@ The per-bit figure was not worked out for this run.
      - Gain error
      - Zero-field code
    * - tt
-     - -0.170%
-     - +0.159%
-     - -0.33%
+     - -0.126%
+     - +0.114%
+     - -0.24%
      - -0.01%
    * - ss_hot
-     - -0.208%
-     - +0.244%
-     - -0.45%
-     - +0.02%
+     - -0.041%
+     - +0.053%
+     - -0.09%
+     - +0.01%
    * - ss_cold
-     - -0.124%
-     - +0.070%
-     - -0.19%
-     - -0.03%
+     - -0.085%
+     - +0.059%
+     - -0.14%
+     - -0.01%
    * - ff_cold
-     - not finished
-     - not finished
-     -
-     -
+     - -0.128%
+     - +0.089%
+     - -0.22%
+     - -0.02%
 
-The gain is now within the 0.75% budget at tt, ss_hot and ss_cold. Between this run and the
-earlier one below, the chopper reorder cut the integrator's loss of about 1.6e-3 of its residue
-at each chopper change by about 40% (doc/notes/offset-decision-order.md), and the first-bit
-swap of the earlier tt run did not recur. The earlier run is kept for its per-bit method.
+The gain is within the 0.75% budget at every corner. The CI run of commit c62e00b, on the
+earlier comparator and controller, read -0.33%, -0.45% and -0.19% at tt, ss_hot and ss_cold.
 
 Earlier run
 -----------

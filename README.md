@@ -16,34 +16,40 @@ Ranzo is a ratiometric Hall-sensor readout IP on SKY130 for a contactless curren
 
 ## Results
 
-The figures below are from the schematic (every block as transistors with junction areas; estimated wire loads everywhere except inside the adder, see below). Unless a line names another run, they come from the CI run of commit c62e00b on a clean clone with an empty HOME: `.ci/run`, which calls `make test` and so `signoff run signoff/ranzo.toml` and `signoff run signoff/adder.toml`, on an 8-core machine. Both printed SIGNOFF OPEN. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Every miss stands in `signoff/pending` with its reason.
+The full table, with every row at every corner and the run behind each figure, is in the datasheet (`doc/datasheet.rst`). The figures below are from the schematic (every block as transistors with junction areas; estimated wire loads everywhere except inside the adder, see below) or from the model where the row says so. Unless a line names another run, they come from the CI run of commit 5e845b3 on a clean clone with an empty HOME: `.ci/run`, which calls `make test` and so `signoff run signoff/ranzo.toml` and `signoff run signoff/adder.toml`, on an 8-core machine. `signoff run signoff/ranzo.toml` printed SIGNOFF FAIL, because one planted fault was not caught (see below); that fault now stands in `signoff/pending`. `make` stopped there, so `signoff run signoff/adder.toml` was run afterwards on the same clone SIGNOFF OPEN, with DRC, LVS and extraction passed, its layout fault caught and only the extracted ss_hot settling open, as before. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Every miss stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Conversion, 128 clocks, +10 / -10 mT (% of full scale) | within 1.5 | -0.17 / +0.16 | -0.21 / +0.24 (see below) | -0.12 / +0.07 | **not finished in 30 min** |
-| Residual offset, 12 mismatch samples at tt (uT) | within 300 at 3 sigma | **mean -32.0, sigma 143.6, so 462.7** | | | |
+| Conversion, 128 clocks, +10 / -10 mT (% of full scale) | within 1.5 | -0.13 / +0.11 | -0.04 / +0.05 | -0.08 / +0.06 | -0.13 / +0.09 |
+| Residual offset, 12 mismatch samples at tt (uT) | within 300 at 3 sigma | **no figure: 2 of 12 samples gave none; the other 10 give mean 55.0, sigma 159.4, so 533** | | | |
 | Gain ratio against tt at 27 C (%) | within 0.3 | 0.000 | +0.093 | +0.047 | -0.037 |
-| Test-mode code at zero field (% of the quarter-scale code) | within 3 | -0.67 | -0.10 | -0.26 | +0.06 |
+| Test-mode code at zero field (% of the quarter-scale code) | within 3 | -0.01 | +0.15 | -0.05 | -0.15 |
 | Input-referred noise over 1 kHz, estimate from .noise plus kT/C (uT rms) | at most 200 | 190.3 | | | |
 | Adder settling to 0.01% (ns) | at most 450 | 209 | 286 | 211 | 150 |
 | Subtractor settling to 0.01% (ns) | (printed beside the adder) | 326 | 449 | 349 | 237 |
-| Supply power, coil excluded (mW) | at most 6 | 5.18 | | | |
+| Supply power, coil excluded (mW) | at most 6 | 5.19 | | | |
 | Least differential phase margin (deg) | at least 45 | 76.9 | 74.6 | 81.4 | 76.8 |
 | Least common-mode phase margin (deg) | at least 45 | 72.8 | 69.0 | 78.9 | 71.2 |
-| `ota_int` DC gain (dB) | 80 at ss_hot | 99.2 | 95.1 | 100.6 | 101.0 |
 | Bias settling after the supply ramp (us) | at most 5 | 0 | 0 | 0 | 0 |
-| Least VDD - V(ICOIL) in start-up (V) | above 0 | 1.56 | 1.29 | 1.38 | 1.81 |
-| Least control-edge margin (ns) | at least 5 | 9.7 | 11.9 | 14.3 | 7.4 in `selftest` |
+| Least control-edge margin in `channel` (ns) | at least 5 | 9.85 | 12.6 | 14.5 | 7.52 |
+| Model code minus transistor code, +10 / -10 mT (% of full scale) | within 0.5 | +0.14 / -0.15 | +0.07 / -0.13 | +0.15 / -0.14 | +0.11 / -0.10 |
+| Model code move with r_H swept 15% either way (% of the code) | within 0.3 | 0.068 | 0.12 | 0.004 | 0.006 |
+| Model dynamic range over 1 kHz, stretch (dB) | at least 43 | **36.9** | **35.6** | **36.6** | **38.3** |
+| Model gain drift from -40 to 125 C, stretch (ppm/C) | within 10 | -2.92 / +1.28 | -0.57 / +0.57, plates only | +1.06 / +0.22, plates only | -0.31 / +0.31, plates only |
+| Controller's bench, failed checks | 0 | 0 | | | |
+| Controller outputs unknown after reset | 0 | 0 | | | |
+| Controller setup / hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 447.9 / 0.29 | | | |
+| Controller detailed-route violations | 0 | 0 | | | |
 
-Figures in bold miss their row. The residual offset is the worse of mean plus and minus 3 sigma, with the sample standard deviation over the 12 samples; each sample reads 2 live bits. Its best figure so far is 407.8 uT (commit 5f0029e), after three recorded mends (`doc/offset_budget.rst`). The planted fault (`tests/faults/adder_ota_cc.patch`, 12 pF of compensation in the adder's OTA in place of 2 pF) was caught by the CI run's fault check (1 of 1, 135 s).
+Figures in bold miss their row; the stretch rows gate nothing. Every whole-channel run also checks every decision: no D edge later than 50 ns after a strobe, no strobe unresolved when the comparator's window closes, the decision held by the integrator equal to the controller's capture, and no decision against a residue over 50 mV. None was found in any run above. The model's gain drift characterises the blocks again at -40 and 125 C only at tt; at the other corners only the plates move with temperature. The residual offset is the worse of mean plus and minus 3 sigma over 12 mismatch samples at tt, each reading 2 live bits. In two samples both bits took the same decision, because the reworked start-up lets the first strobe decide on a live integration, so those samples give no figure and the row is not measured; its best figure so far is 407.8 uT (commit 5f0029e), after three recorded mends (`doc/offset_budget.rst`).
 
-In the CI run, the two `channel` runs at ss_hot finished but their measurement stopped on one time stamp that `wrdata` printed twice (doc/notes/conversion-repeated-time.md). The measurement now keeps the later point, and the ss_hot figures above are those two data files read again with the measurement of commit cb39530. That commit and the ones after it change only the measurement, its tests and documents.
+The comparator now decides once at the start of PH2 and holds its decision until the next strobe (doc/notes/comparator-decision-window.md), and the controller follows the plan's modes and limits (TEST and WSEL through two phase-2 flip-flops taken at a bit boundary, OVR of the window that DONE closes, saturated windows of 128 bits or more shorted once). `make sweep` at tt on commit ca0950c reads within 0.34% of full scale from -19 to +19 mT, and every one of its 144 decisions has the sign of the residue before it (`doc/transfer.rst`). The model runs inside every `channel` run from block characterisations made at the same corner (`model/README.md`), and reads about 0.13% of full scale above the transistors at tt for a reason not yet found (doc/notes/model-gain-gap.md).
 
-The whole-channel runs at ff_cold do not finish within the bench's 30 minutes, because every switching gate takes about twice the Newton iterations there (doc/notes/channel-ff-cold-edge-cost.md). The code's absolute gain from the two fields is within its 0.75% budget at tt, ss_hot and ss_cold (`doc/transfer.rst`). The transfer curve at tt from `make sweep` (commit 7a739d7) is within 0.2% of full scale from -14.25 to +14.25 mT, but -19 mT reads +2.2% and -4.75 mT -0.97%, which stand in `signoff/pending`. The residual offset's budget by mechanism is in `doc/offset_budget.rst`. The short benches at four crossing corners are in `doc/crossings.rst`. Every row holds there except the adder's settling at ff, 125 C and 1.62 V, where leakage leaves no stable final value.
+Three planted faults stand in `signoff/ranzo.toml`, each a patch applied to a copy: `tests/faults/adder_ota_cc.patch` (12 pF of compensation in the adder's OTA in place of 2 pF) and `tests/faults/adder_pair_width.patch` (the adder OTA's input pair at W = 80 in place of 800), both caught by `adder_settling`, and `tests/faults/logic_ovr_previous_window.patch` (OVR taken from the window before), caught by `logic_bench`. In the CI run the compensation and OVR faults were caught. The input-pair fault read 523.7 ns at ss_hot against 450, but with it the settling run at tt found no operating point, so the fault check counted no item that went from pass to fail and failed; it stands in `signoff/pending` until the settling bench has its own start-up path. The input-pair fault also moves the model: run once outside CI at ss_hot and +10 mT, it took the characterised adder gain from 7.849 to 7.844, the model's code from 0.50032 to 0.50009 and its dynamic range from 35.33 to 35.29 dB (blocks characterised from the schematic of commit a3ed22c).
 
 ### The drawn adder
 
-The adder is drawn by `layout/adder.py` (`make layout`) and signed off on its own by `signoff run signoff/adder.toml`. In the same CI run it passed DRC in KLayout's deck and Magic's, LVS and capacitance-only extraction (170,736 um2, 7.5 pF of wiring), and its planted fault (`tests/faults/adder_array_map.patch`) was caught. Its settling row, on the extracted adder alone with its real loads, is met at three corners:
+The adder is drawn by `layout/adder.py` (`make layout`) and signed off on its own by `signoff run signoff/adder.toml`. On the clone of the CI run of commit 5e845b3 it passed DRC in KLayout's deck and Magic's, LVS and capacitance-only extraction (170,736 um2, 7.5 pF of wiring), and its planted fault (`tests/faults/adder_array_map.patch`) was caught, in 2.7 minutes and 8.6 CPU-minutes. Its settling row, on the extracted adder alone with its real loads, is met at three corners:
 
 | Extracted adder | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -53,36 +59,39 @@ At ss_hot the output held in the amplify phase drifts by 0.23 uV in its last mic
 
 ### Run time
 
-The CI run took 61.7 minutes on 8 cores and 374 CPU-minutes (user plus system time of `.ci/run`, which covers both sign-off runs, the unit tests and the smoke run). `signoff run signoff/ranzo.toml` took 3460 s for its rows and 135 s for the fault; `signoff run signoff/adder.toml` took about 2 minutes. The whole is over its 200 CPU-minute budget, which stands in `signoff/pending`.
+The CI run of commit 5e845b3 took 91.6 minutes on 8 cores and 611 CPU-minutes (user plus system time of `.ci/run`, which covers both sign-off runs, the unit tests and the smoke run). The whole is over its 200 CPU-minute budget and over the 90 minutes that CI should take on 8 cores; both stand in `signoff/pending` (`ci_cpu_minutes`, `ci_wall_minutes`). The longest path is the two `channel` runs at ff_cold, which started first and took 79 minutes each, the model beside them included.
 
-| Bench | Runs in a whole run | CPU-minutes in a whole run |
-|---|---|---|
-| `channel` (140 us) | 8 | about 100 at tt rates, plus 60 for the two ff_cold runs that stop at 30 min |
-| `selftest` (75 us) | 4 | about 35 |
-| `offset` (27 us, xtrtol 1) | 12 | about 76 |
-| `gain_ratio` (28 clocks, each corner beside its own tt reference) | 7 | about 46 |
-| `settling` (13 us), and again for the planted fault | 4 + 4 | about 20 |
-| `stability` | 4 | 9 |
-| `noise`, `startup` | 1, 4 | 2 |
-| `signoff/adder.toml` | 4 | 7 |
+The table sums the wall-clock minutes of each run of the CI run, read from the times of the files in its run folders. With eight to eleven single-threaded runs on eight cores they are close to CPU-minutes.
 
-The `channel` figure scales the 752 CPU-seconds of one tt run on commit 23c7dbc, the `offset` figure is the 75.9 CPU-minutes of a 12-sample run on commit 5f0029e, and the others come from single runs at tt measured with `rusage` (doc/notes/channel-cpu-levers.md), scaled by the number of runs. The adder's line is from one run of `signoff run signoff/adder.toml -j 2` on commit eff99b0.
+| Bench | Runs | Minutes, summed | Longest run |
+|---|---|---|---|
+| `channel` (140 us, with the block characterisations and the model) | 8 | 359 | 79 (ff_cold) |
+| `selftest` (75 us) | 4 | 80 | 30 (ff_cold) |
+| `offset` (27 us, xtrtol 3) | 12 | 78 | 7 |
+| `gain_ratio` (28 clocks, each corner beside its own tt reference) | 4 runs of 1 or 2 decks | 45 wall, about 80 CPU | 13 |
+| `settling` (13 us), then twice more for the planted faults | 4 + 8 | 14 + about 19 | 5 |
+| `stability` | 4 | 12 | 4 |
+| `noise`, `startup`, `logic`, `flow` | 1, 4, 1, 1 | 1.5, 0.3, 0.5, 1.6 | |
+
+`signoff run signoff/ranzo.toml` took 5164 s for its rows and 284 s for the faults.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
-| `make sim` | one whole-channel conversion at 10 mT at the typical corner; the figures print on the terminal and the code is in the run's `post.log` |
+| `make sim` | one whole-channel conversion at 10 mT at the typical corner, with the model beside it; the figures print on the terminal |
 | `make test` | the unit tests, the controller's smoke run in Icarus, `signoff run signoff/ranzo.toml` and `signoff run signoff/adder.toml` |
 | `make layout` | the adder's GDS in `build/layout/`, from `layout/adder.py` |
-| `make BENCH CORNER=NAME` | one bench at one corner, for example `make settling CORNER=ss_hot` |
+| `make BENCH CORNER=NAME` | one bench at one corner, for example `make settling CORNER=ss_hot` or `make logic` |
+| `make flow` | the controller through the stock OpenROAD flow with its sign-off timing, in `build/flow` |
 | `make crossings` | each block's short bench at the four crossing corners of `doc/crossings.rst`, outside CI |
 | `make sweep` | `channel` at tt over nine fields from -19 to +19 mT, outside CI |
+| `make plots RUN=FOLDER` | the datasheet's plots from a run folder, outside CI |
 | `make review_imbalance`, `make review_field` | the two design-review cases of the plan's first finding |
 
 `.ci/run` installs what the tests import and calls `make test`.
 
-The project needs these tools on the path: ngspice 45 with its XSPICE code models and the Icarus shim for `d_cosim`, Icarus Verilog, Python 3 with NumPy, a Python with the `klayout` module (`PYTHON_EXE`) for the layout, KLayout, Magic and Netgen for the adder's checks, and `signoff`, the project's sign-off command, with the SKY130 PDK under `PDK_ROOT`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list in `signoff/pending`, which CI prints.
+The project needs these tools on the path: ngspice 45 with its XSPICE code models and the Icarus shim for `d_cosim`, Icarus Verilog, Python 3 with NumPy (and matplotlib for the plots), a Python with the `klayout` module (`PYTHON_EXE`) for the layout, KLayout, Magic and Netgen for the adder's checks, Yosys with `read_slang`, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME` for the controller's flow, and `signoff`, the project's sign-off command, with the SKY130 PDK under `PDK_ROOT`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list in `signoff/pending`, which CI prints.
 
 ## Layout of the tree
 
@@ -91,7 +100,9 @@ The project needs these tools on the path: ngspice 45 with its XSPICE code model
 | `circuits/` | one hand-written SPICE subcircuit per block; `ranzo.spice` only instantiates them |
 | `layout/` | the adder's layout script and the script that draws its picture |
 | `rtl/ranzo_ctrl.sv` | the controller, co-simulated in every whole-channel deck through `d_cosim` |
-| `benches/` | ngspice decks, the bench plate and coil, the measurement scripts they call, and the crossing corners |
+| `model/` | the real-number model of the channel around the same controller |
+| `flow/` | the controller's configuration, constraints and driver for the stock OpenROAD flow |
+| `benches/` | ngspice decks, the bench plate and coil, the command benches and measurement scripts, the block characterisations that feed the model, and the crossing corners |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code, the controller's smoke run and the planted faults; `tests/cases/` holds the inputs we wrote |
-| `doc/` | the design review table, the offset budget, the crossing runs, the transfer curve and one note per design failure met |
+| `tests/` | unit tests of the measurement code, the controller's smoke run, its self-checking bench and reset test, and the planted faults; `tests/cases/` holds the inputs we wrote |
+| `doc/` | the datasheet and its plot script, the design review table, the offset budget, the crossing runs, the transfer curve and one note per design failure met |
