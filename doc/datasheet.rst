@@ -619,8 +619,10 @@ These judge no row of their own. All are from CI 5e845b3, schematic.
 The drawn adder
 ~~~~~~~~~~~~~~~
 
-The adder is signed off on its own on its extracted layout. In CI c62e00b it passed DRC in
-KLayout's deck and Magic's, LVS and capacitance-only extraction (170,736 um2, 7.5 pF of wiring).
+The adder is signed off on its own on its extracted layout. On the clone of CI 5e845b3
+(``signoff run signoff/adder.toml``, run after the channel's sign-off) it passed DRC in
+KLayout's deck and Magic's, LVS and capacitance-only extraction (170,736 um2, 7.5 pF of wiring),
+and its planted layout fault was caught.
 
 .. list-table::
    :header-rows: 1
@@ -634,10 +636,10 @@ KLayout's deck and Magic's, LVS and capacitance-only extraction (170,736 um2, 7.
      - ff_cold
    * - ``adder_settling`` to 0.01%, extracted (ns)
      - at most 450
-     - 243, not rerun
-     - **unmet, no figure**, not rerun
-     - 418, not rerun
-     - 173, not rerun
+     - 243
+     - **unmet, no figure**
+     - 418
+     - 173
 
 At ss_hot the output held in PH2 still moves by 0.23 uV between 4 and 5 us, where the bench
 allows 0.054 uV (a tenth of the 0.01% band), so no settling time is printed. Leakage at 125 C
