@@ -16,7 +16,7 @@ Ranzo is a ratiometric Hall-sensor readout IP on SKY130 for a contactless curren
 
 ## Results
 
-The full table, with every row at every corner and the run behind each figure, is in the datasheet (`doc/datasheet.rst`). The figures below are from the schematic (every block as transistors with junction areas; estimated wire loads everywhere except inside the adder, see below) or from the model where the row says so. Unless a line names another run, they come from the CI run of commit 5e845b3 on a clean clone with an empty HOME: `.ci/run`, which calls `make test` and so `signoff run signoff/ranzo.toml` and `signoff run signoff/adder.toml`, on an 8-core machine. `signoff run signoff/ranzo.toml` printed SIGNOFF FAIL, because one planted fault was not caught (see below); that fault now stands in `signoff/pending`. `make` stopped there, so `signoff run signoff/adder.toml` was run afterwards on the same clone SIGNOFF OPEN, with DRC, LVS and extraction passed, its layout fault caught and only the extracted ss_hot settling open, as before. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Every miss stands in `signoff/pending` with its reason.
+The full table, with every row at every corner and the run behind each figure, is in the datasheet (`doc/datasheet.rst`). The figures below are from the schematic (every block as transistors with junction areas; estimated wire loads everywhere except inside the adder, see below) or from the model where the row says so. Unless a line names another run, they come from the CI run of commit 5e845b3 on a clean clone with an empty HOME: `.ci/run`, which calls `make test` and so `signoff run signoff/ranzo.toml` and `signoff run signoff/adder.toml`, on an 8-core machine. `signoff run signoff/ranzo.toml` printed SIGNOFF FAIL, because one planted fault was not caught (see below); that fault now stands in `signoff/pending`. `make` stopped there, so `signoff run signoff/adder.toml` was run afterwards on the same clone and printed SIGNOFF OPEN, with DRC, LVS and extraction passed, its layout fault caught and only the extracted ss_hot settling open, as before. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Every miss stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -41,11 +41,11 @@ The full table, with every row at every corner and the run behind each figure, i
 | Controller setup / hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 447.9 / 0.29 | | | |
 | Controller detailed-route violations | 0 | 0 | | | |
 
-Figures in bold miss their row; the stretch rows gate nothing. Every whole-channel run also checks every decision: no D edge later than 50 ns after a strobe, no strobe unresolved when the comparator's window closes, the decision held by the integrator equal to the controller's capture, and no decision against a residue over 50 mV. None was found in any run above. The model's gain drift characterises the blocks again at -40 and 125 C only at tt; at the other corners only the plates move with temperature. The residual offset is the worse of mean plus and minus 3 sigma over 12 mismatch samples at tt, each reading 2 live bits. In two samples both bits took the same decision, because the reworked start-up lets the first strobe decide on a live integration, so those samples give no figure and the row is not measured; its best figure so far is 407.8 uT (commit 5f0029e), after three recorded mends (`doc/offset_budget.rst`).
+Figures in bold miss their row; the stretch rows gate nothing. The commits after 5e845b3 change only documents, `signoff/pending`, the datasheet's plot and table scripts with their tests, and the package list of `.ci/run`, which now also installs matplotlib for those tests; the whole CI was not run again on them. Every whole-channel run also checks every decision: no D edge later than 50 ns after a strobe, no strobe unresolved when the comparator's window closes, the decision held by the integrator equal to the controller's capture, and no decision against a residue over 50 mV. None was found in any run above. The model's gain drift characterises the blocks again at -40 and 125 C only at tt; at the other corners only the plates move with temperature. The residual offset is the worse of mean plus and minus 3 sigma over 12 mismatch samples at tt, each reading 2 live bits. In two samples both bits took the same decision, because the reworked start-up lets the first strobe decide on a live integration, so those samples give no figure and the row is not measured; its best figure so far is 407.8 uT (commit 5f0029e), after three recorded mends (`doc/offset_budget.rst`).
 
 The comparator now decides once at the start of PH2 and holds its decision until the next strobe (doc/notes/comparator-decision-window.md), and the controller follows the plan's modes and limits (TEST and WSEL through two phase-2 flip-flops taken at a bit boundary, OVR of the window that DONE closes, saturated windows of 128 bits or more shorted once). `make sweep` at tt on commit ca0950c reads within 0.34% of full scale from -19 to +19 mT, and every one of its 144 decisions has the sign of the residue before it (`doc/transfer.rst`). The model runs inside every `channel` run from block characterisations made at the same corner (`model/README.md`), and reads about 0.13% of full scale above the transistors at tt for a reason not yet found (doc/notes/model-gain-gap.md).
 
-Three planted faults stand in `signoff/ranzo.toml`, each a patch applied to a copy: `tests/faults/adder_ota_cc.patch` (12 pF of compensation in the adder's OTA in place of 2 pF) and `tests/faults/adder_pair_width.patch` (the adder OTA's input pair at W = 80 in place of 800), both caught by `adder_settling`, and `tests/faults/logic_ovr_previous_window.patch` (OVR taken from the window before), caught by `logic_bench`. In the CI run the compensation and OVR faults were caught. The input-pair fault read 523.7 ns at ss_hot against 450, but with it the settling run at tt found no operating point, so the fault check counted no item that went from pass to fail and failed; it stands in `signoff/pending` until the settling bench has its own start-up path. The input-pair fault also moves the model: run once outside CI at ss_hot and +10 mT, it took the characterised adder gain from 7.849 to 7.844, the model's code from 0.50032 to 0.50009 and its dynamic range from 35.33 to 35.29 dB (blocks characterised from the schematic of commit a3ed22c).
+Three planted faults stand in `signoff/ranzo.toml`, each a patch applied to a copy: `tests/faults/adder_ota_cc.patch` (12 pF of compensation in the adder's OTA in place of 2 pF) and `tests/faults/adder_pair_width.patch` (the adder OTA's input pair at W = 80 in place of 800), both aimed at `adder_settling`, and `tests/faults/logic_ovr_previous_window.patch` (OVR taken from the window before), aimed at `logic_bench`. In the CI run the compensation and OVR faults were caught. The input-pair fault read 523.7 ns at ss_hot against 450, but with it the settling run at tt found no operating point, so the fault check counted no item that went from pass to fail and failed; it stands in `signoff/pending` until the settling bench has its own start-up path. The input-pair fault also moves the model: run once outside CI at ss_hot and +10 mT, it took the characterised adder gain from 7.849 to 7.844, the model's code from 0.50032 to 0.50009 and its dynamic range from 35.33 to 35.29 dB (blocks characterised from the schematic of commit a3ed22c).
 
 ### The drawn adder
 
