@@ -87,7 +87,7 @@ def main():
     simulate(folder, deck(root, header, netlist, field_mt))
     values, result, passed = conversion.report(os.path.join(folder, "conversion.dat"), "channel", BITS,
                                                check_count=True)
-    if result is None or values is None:
+    if values is None:
         return 1
 
     # The gain drift needs the blocks characterised again at -40 C and 125 C, which the typical

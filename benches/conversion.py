@@ -183,6 +183,15 @@ def edge_margins(edges, starts, ends):
     return np.array(margins)
 
 
+def reset_release(table):
+    """Half the supply and the time of the first reset release."""
+    half = 0.5 * float(np.median(column(table, COLUMNS["vdd"])))
+    released = rising_edges(table["time"], column(table, COLUMNS["rst_n"]), half)
+    if released.size == 0:
+        raise MeasurementError("reset is never released")
+    return half, released[0]
+
+
 def control_margins(table):
     """Least margin in ns of each control's edges after reset release, by control name.
 
@@ -190,10 +199,7 @@ def control_margins(table):
     against its latch window, under the name NAME/latch.
     """
     time = table["time"]
-    half = 0.5 * float(np.median(column(table, COLUMNS["vdd"])))
-    released = rising_edges(time, column(table, COLUMNS["rst_n"]), half)
-    if released.size == 0:
-        raise MeasurementError("reset is never released")
+    half, release = reset_release(table)
     windows = {phase: phase_intervals(time, [column(table, name) for name in PHASE_COLUMNS[phase]], half)
                for phase in CONTROLS}
     windows["latch"] = latch_window_intervals(table, half)
@@ -202,7 +208,7 @@ def control_margins(table):
     result = {}
     for name, window, key in checks:
         edges = crossings(time, column(table, name), half)
-        edges = edges[edges > released[0]]
+        edges = edges[edges > release]
         if edges.size == 0:
             continue
         result[key] = float(edge_margins(edges, *windows[window]).min() * 1e9)
@@ -221,10 +227,7 @@ def decision_checks(table):
     follow a phase 2 that strobed or reset the comparator by at most DECISION_DEADLINE_S.
     """
     time = table["time"]
-    half = 0.5 * float(np.median(column(table, COLUMNS["vdd"])))
-    released = rising_edges(time, column(table, COLUMNS["rst_n"]), half)
-    if released.size == 0:
-        raise MeasurementError("reset is never released")
+    half, release = reset_release(table)
     decision = column(table, COLUMNS["decision"])
     stben = column(table, COLUMNS["stben"])
     irst = column(table, COLUMNS["irst"])
@@ -233,7 +236,7 @@ def decision_checks(table):
     falls = falling_edges(time, ph2, half)
     closes = rising_edges(time, column(table, COLUMNS["window_closed"]), half)
     captures = rising_edges(time, column(table, COLUMNS["ph1"]), half)
-    rises = rises[rises > released[0]]
+    rises = rises[rises > release]
     if rises.size == 0:
         raise MeasurementError("phase 2 never rises after reset release")
 
@@ -266,7 +269,7 @@ def decision_checks(table):
 
     allowed = rises[enabled | resetting]
     for edge in crossings(time, decision, half):
-        if edge <= released[0]:
+        if edge <= release:
             continue
         before = allowed[allowed <= edge]
         if before.size == 0 or edge - before[-1] > DECISION_DEADLINE_S:
