@@ -66,7 +66,7 @@ sweep: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --at bfield_mt=$(SWEEP_FIELDS)
 
 # each block's short bench at the crossing corners, outside CI, one corner at a time
-CROSSINGS := ss_cold_low_rc ff_hot_low_vdd ss_low_rc ff_high_rc
+CROSSINGS := ss_cold_low_rc ff_hot_low_vdd ss_low_rc ff_high_rc tt_cold_high_vdd ff_cold_nominal_rc
 CROSSING_BENCHES := startup stability settling gain_ratio
 
 crossings: rtl

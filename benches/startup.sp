@@ -1,4 +1,4 @@
-Ranzo start-up: bias from a supply ramp, plate currents, coil node against VDD
+Ranzo start-up: bias from supply ramps of 10, 1 and 0.1 us, plate currents, coil node against VDD
 
 .include circuits/bias.spice
 .include circuits/plate_source.spice
@@ -6,8 +6,10 @@ Ranzo start-up: bias from a supply ramp, plate currents, coil node against VDD
 .include benches/hall_plate.spice
 .include benches/coil.spice
 
-* supply ramp, 10 us
-VSUP vdd_source 0 pwl(0 0 10u {vdd})
+.param ramp_us=10
+
+* supply ramp
+VSUP vdd_source 0 pwl(0 0 {ramp_us * 1e-6} {vdd})
 RSUP vdd_source VDD 0.5
 VGND VSS 0 0
 
@@ -20,7 +22,7 @@ XPLATE1 P1A P1B VSS P1D BPLATE1 hall_plate
 XPLATE2 ISRC2 P2B VSS P2D BPLATE2 hall_plate
 
 * coil path in reset: POL high, BYP low
-VPOL pol_source 0 pwl(0 0 10u {vdd})
+VPOL pol_source 0 pwl(0 0 {ramp_us * 1e-6} {vdd})
 RPOL pol_source POL 1k
 VBYP byp_source 0 0
 RBYP byp_source BYP 1k
@@ -31,45 +33,21 @@ XCOIL1 C1A C1B BEXT BPLATE1 coil_segment sense=1
 XCOIL2 C2A C2B BEXT BPLATE2 coil_segment sense=-1
 
 * coil current, 2 us after the supply is up
-ICOIL 0 ICOIL pwl(0 0 12u 0 13u 25m)
+ICOIL 0 ICOIL pwl(0 0 {ramp_us * 1e-6 + 2e-6} 0 {ramp_us * 1e-6 + 3e-6} 25m)
 
+* Each ramp is followed by 10 us; benches/startup.py reads the three files and must be given the
+* same ramps.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save i(VPLATE1) v(VDD) v(ICOIL)
-tran 5n 20u
-
-* plate current settling after the ramp ends at 10 us
-let iplate = i(VPLATE1)
-meas tran iplate_final avg iplate from=19u to=20u
-if iplate_final < 125e-6
-  echo "startup: plate current is $&iplate_final A at the end, the bias did not start"
-  quit 1
+foreach ramp 10 1 0.1
+  alterparam ramp_us = $ramp
+  reset
+  let stop = ($ramp + 10) * 1e-6
+  tran 5n $&stop
+  wrdata startup_ramp_$ramp i(VPLATE1) v(VDD) v(ICOIL)
 end
-* The current starts at zero, so a run with no sample outside the 1% band measured nothing.
-* A current that settles before the ramp ends counts as zero settling time.
-let band = 0.01 * iplate_final
-let outside = time * (abs(iplate - iplate_final) gt band)
-let t_last = vecmax(outside)
-if t_last <= 0
-  echo "startup: no sample outside the 1% band, settling not measured"
-  quit 1
-end
-echo "startup: plate current last outside 1% at $&t_last s"
-let settle = t_last - 10e-6
-if settle < 0
-  let settle = 0
-end
-let settle_us = settle * 1e6
-print settle_us
-
-* coil node against the supply from the end of the ramp
-let headroom = v(VDD) - v(ICOIL)
-meas tran icoil_margin_v min headroom from=10u to=20u
-meas tran icoil_peak max v(ICOIL) from=12u to=20u
-if icoil_peak < 0.05
-  echo "startup: the coil current did not reach the bridges"
-  quit 1
-end
-print icoil_margin_v
 .endc
 .end
