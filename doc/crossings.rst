@@ -3,8 +3,9 @@ Crossing corners
 
 The sign-off corners pair slow devices with high resistors and capacitors and fast devices with
 low ones. The bias currents follow the resistors, so a corner where the devices and the passives
-pull the other way can be harder than any sign-off corner. Before the corners count as closed,
-each block's shortest bench is run once at four such crossings, outside CI:
+pull the other way can be harder than any sign-off corner. The highest supply at -40 C with
+typical passives is another, where the bias start-up is at its fastest. Before the corners count
+as closed, each block's shortest bench is run once at six such crossings, outside CI:
 
 .. list-table::
    :header-rows: 1
@@ -34,6 +35,16 @@ each block's shortest bench is run once at four such crossings, outside CI:
      - 1.80 V
      - 27 C
      - high
+   * - tt_cold_high_vdd
+     - tt
+     - 1.98 V
+     - -40 C
+     - nominal
+   * - ff_cold_nominal_rc
+     - ff
+     - 1.98 V
+     - -40 C
+     - nominal
 
 ss at 1.62 V and -40 C with high R and C is the sign-off corner ss_cold itself, so its crossing
 takes low R and C. The short benches cover every block: ``startup`` holds ``bias``,
@@ -50,7 +61,10 @@ clock generator's hold-off change and the integrator's chopper reorder. The thre
 were run together as ``signoff sim build/crossings.toml startup stability settling gain_ratio
 --corner ff_hot_low_vdd,ss_low_rc,ff_high_rc``; their stability runs ran into the bench's
 10-minute limit on a loaded machine and were run again alone with the same command for
-``stability``.
+``stability``. The two crossings at 1.98 V and -40 C were added with the start-up bench's fast
+ramps, and every figure there, with the bias settling row at all six crossings, is from commit
+28e2ffd, after the start-up fix described below (``signoff sim build/crossings.toml startup`` at
+the six crossings, then ``stability settling gain_ratio`` at the two new ones).
 
 Results
 -------
@@ -63,53 +77,73 @@ Results
      - ff_hot_low_vdd
      - ss_low_rc
      - ff_high_rc
+     - tt_cold_high_vdd
+     - ff_cold_nominal_rc
    * - Plate current (250 uA nominal)
      - 311 uA
      - 263 uA
      - 333 uA
      - 196 uA
-   * - Bias settling after the ramp (5 us)
-     - 0 us
-     - 0 us
-     - 0 us
-     - 0 us
+     - 256 uA
+     - 238 uA
+   * - Bias settling after a 10 / 1 / 0.1 us ramp (5 us)
+     - 0 / 0.78 / 0.92 us
+     - 0 / 0.74 / 0.94 us
+     - 0 / 0.64 / 0.82 us
+     - 0 / 0.90 / 1.08 us
+     - 0 / 0.62 / 0.80 us
+     - 0 / 0.62 / 0.80 us
    * - Least VDD - V(ICOIL) in start-up
      - 1.38 V
      - 1.32 V
      - 1.55 V
      - 1.58 V
+     - 1.78 V
+     - 1.81 V
    * - Least differential margin (45 deg)
      - 72.7 deg
      - 69.9 deg
      - 72.3 deg
      - 80.1 deg
+     - 80.5 deg
+     - 80.4 deg
    * - Least common-mode margin (45 deg)
      - 72.3 deg
      - 64.7 deg
      - 63.1 deg
      - 75.7 deg
+     - 75.4 deg
+     - 74.9 deg
    * - ``ota_int`` DC gain
      - 100.3 dB
      - 90.0 dB
      - 99.4 dB
      - 98.3 dB
+     - 101.7 dB
+     - 101.0 dB
    * - Adder settling to 0.01% (450 ns)
      - 128 ns
      - no figure, see below
      - 145 ns
      - 293 ns
+     - 176 ns
+     - 194 ns
    * - Subtractor settling to 0.01%
      - 210 ns
      - no figure
      - 229 ns
      - 465 ns
+     - 287 ns
+     - 310 ns
    * - Gain ratio against tt (0.3%)
      - -0.017%
      - -0.007%
      - -0.022%
      - +0.031%
+     - -0.024%
+     - -0.025%
 
-Every row that judges these blocks holds at the four crossings except the adder's settling at
+Every row that judges these blocks holds at the six crossings except the adder's settling at
 ff_hot_low_vdd. The subtractor's settling, printed beside the adder's, passes 450 ns at
 ff_high_rc. Its error at 450 ns is 0.014% there, and its 1.32 mV output enters the loop as a
 reference that the comparator only has to resolve in sign, so we do not count it as a miss.
@@ -127,6 +161,12 @@ narrow diode, ran 7% strong against the fixed half of the tail, which pushed the
 40% above its rest current. Both OTAs now have transmission gates on the sense side, and take
 their loads and CMFB reference from the tail's own diode through a load diode in the loads'
 model bin (doc/notes/ota-add-crossing-common-mode.md).
+
+**1.98 V and -40 C: the bias start-up rang.** Before the fix, the bias at tt_cold_high_vdd and
+ff_cold_nominal_rc never settled after the 1 and 0.1 us ramps (10 us, the whole run, at both),
+while the 10 us ramp read 0 us. The start-up's injector drove the loop current far past its
+operating point, and the start-up and the core rang. The injector is now weak enough that it
+cannot (doc/notes/bias-fast-ramp-ring.md).
 
 **ff_hot_low_vdd: junction leakage moves the held output.** With fast devices at 125 C the
 held adder output drifts by 0.57 uV during the 5 us hold, and the summing-node leakage ramps it

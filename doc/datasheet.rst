@@ -40,7 +40,8 @@ Operating conditions
    * - Quantity
      - Value
    * - Supply VDD
-     - 1.62 to 1.98 V
+     - 1.62 to 1.98 V, rising from 0 V in 0.01 to 30 us (the ramps for which the bias start-up
+       has been simulated)
    * - Temperature
      - -40 to 125 C
    * - Clock CLK
@@ -279,8 +280,11 @@ Rows of the channel
 ~~~~~~~~~~~~~~~~~~~
 
 The table is written by ``doc/results_table.py`` from the values of CI 5e845b3
-(``build/signoff/ranzo/spec/values.csv``) and checked by hand against the run's logs. Where a
-row runs at two fields, the cell gives the +10 mT figure first and the -10 mT one second. A dash is a corner at which the row is not
+(``build/signoff/ranzo/spec/values.csv``) and checked by hand against the run's logs, except
+``bias_startup``, whose row is written by the same script from ``signoff sim signoff/ranzo.toml
+startup`` at the four corners on commit 28e2ffd. Where a row runs at two fields, the cell gives
+the +10 mT figure first and the -10 mT one second. ``bias_startup`` gives the settling after supply
+ramps of 10, 1 and 0.1 us, in that order. A dash is a corner at which the row is not
 judged: ``conversion_typical``, ``noise`` and ``power`` are stated at the typical corner, the
 mismatch run of ``residual_offset`` is made at tt, and the controller's rows have no process
 corner, because the flow times its own slow and fast corners (ss at -40 C and 1.60 V, ff at
@@ -362,11 +366,11 @@ corner, because the flow times its own slow and fast corners (ss at -40 C and 1.
      - CI 5e845b3, schematic
    * - ``bias_startup`` (us)
      - at most 5
-     - 0
-     - 0
-     - 0
-     - 0
-     - CI 5e845b3, schematic
+     - 0 / 0.7566 / 0.9359
+     - 0 / 1.199 / 1.379
+     - 0 / 1.095 / 1.229
+     - 0 / 0.4755 / 0.6565
+     - signoff sim 28e2ffd, schematic
    * - ``model_agreement`` (% of full scale)
      - -0.5 to 0.5
      - 0.1378 / -0.1502
@@ -457,6 +461,10 @@ Notes on the rows:
 - ``gain_drift`` at tt uses blocks characterised again at -40 C and 125 C. At the other corners
   only the plates move with temperature, which the ratiometric loop cancels almost exactly, so
   those figures are not a drift of the blocks.
+- ``bias_startup`` is met at every corner from all three ramps. The bias was also started
+  outside CI on a grid of five device corners, both supply ends, three temperatures and three R
+  and C corners, from ramps of 0.01 to 30 us, and all 990 cases settled within 1.40 us of the
+  ramp's end (doc/notes/bias-fast-ramp-ring.md).
 - ``adder_settling`` on the schematic is met at every corner; its extracted row is below.
 - The subtractor settles in 449 ns at ss_hot on its present estimated loads, inside the 450 ns
   that the adder's row sets, with no margin, and its loads are still far smaller than the drawn

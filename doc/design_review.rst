@@ -440,3 +440,8 @@ a line names another run, the figures are from ``signoff sim`` on the schematic 
      - That window starts one clock later and counts from its second integration.
      - The controller's bench checks that the bit after a saturation short moves exactly 7/8 of
        a bit and that count plus residue follows (``logic_bench`` met).
+   * - R11
+     - A supply ramp of 1 us or less at 1.98 V and -40 C leaves the bias oscillating.
+     - serious
+     - A start-up injector weaker than the loop current.
+     - ``startup`` judges 10, 1 and 0.1 us ramps at every corner: at most 1.38 us.

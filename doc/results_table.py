@@ -9,7 +9,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
 def read_values(path):
-    """{row: {corner: [(where, value, netlist)]}} in the file's order."""
+    """{row: {corner: [(where, value, netlist, is_sample)]}} in the file's order."""
     if not os.path.isfile(path):
         raise SystemExit(f"results_table: {path}: no such file")
     table = {}
@@ -22,13 +22,14 @@ def read_values(path):
             words = record["where"].split()
             if not words:
                 raise SystemExit(f"results_table: {path}: a row without a corner")
-            corner = words[0].split("_sample_")[0]
+            corner, _, sample = words[0].partition("_sample_")
             try:
                 value = float(record["value"])
             except ValueError:
                 raise SystemExit(f"results_table: {path}: {record['value']!r} is not a number") from None
             entry = table.setdefault(record["row"], {"unit": record["unit"], "corners": {}})
-            entry["corners"].setdefault(corner, []).append((" ".join(words[1:]), value, record["netlist"]))
+            entry["corners"].setdefault(corner, []).append(
+                (" ".join(words[1:]), value, record["netlist"], bool(sample)))
     if not table:
         raise SystemExit(f"results_table: {path}: no values")
     return table
@@ -39,17 +40,17 @@ def cell(values):
     samples, or a dash."""
     if not values:
         return "-"
-    if len(values) > 2:
-        numbers = [value for _, value, _ in values]
+    if any(sample for *_, sample in values):
+        numbers = [value for _, value, _, _ in values]
         return f"{len(numbers)} samples, {min(numbers):.4g} to {max(numbers):.4g}"
-    return " / ".join(f"{value:.4g}" for _, value, _ in values)
+    return " / ".join(f"{value:.4g}" for _, value, _, _ in values)
 
 
 def rst(table, limits, run):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 24 12 12 12 12 12 16", "",
              "   * - Row (unit)", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Run"]
     for row, entry in table.items():
-        netlists = sorted({netlist for values in entry["corners"].values() for _, _, netlist in values})
+        netlists = sorted({netlist for values in entry["corners"].values() for _, _, netlist, _ in values})
         lines.append(f"   * - ``{row}`` ({entry['unit']})")
         lines.append(f"     - {limits.get(row, '-')}")
         for corner in CORNERS:

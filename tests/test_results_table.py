@@ -41,3 +41,18 @@ def test_missing_and_garbled_files_fail(tmp_path):
         results_table.read_values(write(tmp_path, "row,where,value,unit,netlist\npower,tt,five,mW,schematic\n"))
     with pytest.raises(SystemExit):
         results_table.read_values(write(tmp_path, "row,value\npower,5\n"))
+
+
+def test_three_values_of_one_run_are_listed_and_samples_give_a_range(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\n"
+                 "bias_startup,tt,0,us,schematic\n"
+                 "bias_startup,tt,0.7566,us,schematic\n"
+                 "bias_startup,tt,0.9359,us,schematic\n"
+                 "residual_offset,tt_sample_1,120,uT,schematic\n"
+                 "residual_offset,tt_sample_2,-40,uT,schematic\n")
+    text = results_table.rst(results_table.read_values(path), results_table.read_limits(LIMITS), "CI")
+    lines = text.splitlines()
+    row = lines.index("   * - ``bias_startup`` (us)")
+    assert lines[row + 2] == "     - 0 / 0.7566 / 0.9359"
+    row = lines.index("   * - ``residual_offset`` (uT)")
+    assert lines[row + 2] == "     - 2 samples, -40 to 120"

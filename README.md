@@ -30,7 +30,7 @@ The full table, with every row at every corner and the run behind each figure, i
 | Supply power, coil excluded (mW) | at most 6 | 5.19 | | | |
 | Least differential phase margin (deg) | at least 45 | 76.9 | 74.6 | 81.4 | 76.8 |
 | Least common-mode phase margin (deg) | at least 45 | 72.8 | 69.0 | 78.9 | 71.2 |
-| Bias settling after the supply ramp (us) | at most 5 | 0 | 0 | 0 | 0 |
+| Bias settling after a supply ramp of 10 / 1 / 0.1 us (us) | at most 5 | 0 / 0.76 / 0.94 | 0 / 1.20 / 1.38 | 0 / 1.10 / 1.23 | 0 / 0.48 / 0.66 |
 | Least control-edge margin in `channel` (ns) | at least 5 | 9.85 | 12.6 | 14.5 | 7.52 |
 | Model code minus transistor code, +10 / -10 mT (% of full scale) | within 0.5 | +0.14 / -0.15 | +0.07 / -0.13 | +0.15 / -0.14 | +0.11 / -0.10 |
 | Model code move with r_H swept 15% either way (% of the code) | within 0.3 | 0.068 | 0.12 | 0.004 | 0.006 |
@@ -41,7 +41,7 @@ The full table, with every row at every corner and the run behind each figure, i
 | Controller setup / hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 447.9 / 0.29 | | | |
 | Controller detailed-route violations | 0 | 0 | | | |
 
-Figures in bold miss their row; the stretch rows gate nothing. The commits after 5e845b3 change only documents, `signoff/pending`, the datasheet's plot and table scripts with their tests, and the package list of `.ci/run`, which now also installs matplotlib for those tests; the whole CI was not run again on them. Every whole-channel run also checks every decision: no D edge later than 50 ns after a strobe, no strobe unresolved when the comparator's window closes, the decision held by the integrator equal to the controller's capture, and no decision against a residue over 50 mV. None was found in any run above. The model's gain drift characterises the blocks again at -40 and 125 C only at tt; at the other corners only the plates move with temperature. The residual offset is the worse of mean plus and minus 3 sigma over 12 mismatch samples at tt, each reading 2 live bits. In two samples both bits took the same decision, because the reworked start-up lets the first strobe decide on a live integration, so those samples give no figure and the row is not measured; its best figure so far is 407.8 uT (commit 5f0029e), after three recorded mends (`doc/offset_budget.rst`).
+Figures in bold miss their row; the stretch rows gate nothing. The bias settling row comes from `signoff sim signoff/ranzo.toml startup` at the four corners on commit 28e2ffd, after the CI run: the start-up injector was weakened there, because after a supply ramp of 1 us or less at 1.98 V and -40 C the old bias never started and oscillated (doc/notes/bias-fast-ramp-ring.md). Outside CI the mended bias started from every ramp of 0.01 to 30 us on a grid of 990 cases over process, supply, temperature and R and C corners. The commits after 5e845b3 change only documents, `signoff/pending`, the datasheet's plot and table scripts with their tests, and the package list of `.ci/run`, which now also installs matplotlib for those tests; the whole CI was not run again on them. Every whole-channel run also checks every decision: no D edge later than 50 ns after a strobe, no strobe unresolved when the comparator's window closes, the decision held by the integrator equal to the controller's capture, and no decision against a residue over 50 mV. None was found in any run above. The model's gain drift characterises the blocks again at -40 and 125 C only at tt; at the other corners only the plates move with temperature. The residual offset is the worse of mean plus and minus 3 sigma over 12 mismatch samples at tt, each reading 2 live bits. In two samples both bits took the same decision, because the reworked start-up lets the first strobe decide on a live integration, so those samples give no figure and the row is not measured; its best figure so far is 407.8 uT (commit 5f0029e), after three recorded mends (`doc/offset_budget.rst`).
 
 The comparator now decides once at the start of PH2 and holds its decision until the next strobe (doc/notes/comparator-decision-window.md), and the controller follows the plan's modes and limits (TEST and WSEL through two phase-2 flip-flops taken at a bit boundary, OVR of the window that DONE closes, saturated windows of 128 bits or more shorted once). `make sweep` at tt on commit ca0950c reads within 0.34% of full scale from -19 to +19 mT, and every one of its 144 decisions has the sign of the residue before it (`doc/transfer.rst`). The model runs inside every `channel` run from block characterisations made at the same corner (`model/README.md`), and reads about 0.13% of full scale above the transistors at tt for a reason not yet found (doc/notes/model-gain-gap.md).
 
