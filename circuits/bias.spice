@@ -22,9 +22,9 @@ C2 pgate VSS 15f
 * With no current, ref sits at VSS, so kick is high and MS2 pulls pgate down until ref passes about
 * 0.6 V. MS2 is weak on purpose: fully on, it lifts the loop current to at most 0.73 of its operating
 * value, so ref cannot overshoot while the start-up pulls and sense keeps rising until MN2 takes over.
-* A strong injector drove ref far past its operating point, MN1 emptied sense, and the start-up and
-* the core rang after a fast supply ramp. In operation ref is near 1.0 V, MS1 holds kick at VSS and
-* MS3 is well below threshold, so the start-up draws no static current.
+* A stronger injector drives ref past its operating point after a fast supply ramp, MN1 then empties
+* sense, and the start-up and the core ring. In operation ref is near 1.0 V, MS1 holds kick at VSS
+* and MS3 is well below threshold, so the start-up draws no static current.
 XMS1 kick ref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down of kick
 XMS3 kick ref VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, long pull-up of kick
 XMS2 pgate kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.6 to 6.0 uA out of pgate with its gate at VDD over the corners

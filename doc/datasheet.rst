@@ -260,12 +260,12 @@ except inside the adder, whose schematic is the LVS reference and carries none. 
 
    * - Name
      - Run
-   * - CI 5e845b3
-     - ``.ci/run`` on a clean clone of commit 5e845b3 with an empty HOME, on 8 cores, which
+   * - CI 3c2f702
+     - ``.ci/run`` on a clean clone of commit 3c2f702 with an empty HOME, on 8 cores, which
        runs ``signoff run signoff/ranzo.toml`` (schematic, with the model inside ``channel``)
-       and ``signoff run signoff/adder.toml`` (extracted adder).
-       ``signoff run signoff/ranzo.toml`` printed SIGNOFF FAIL on one planted fault that was not
-       caught, and every row that failed stands in ``signoff/pending``.
+       and ``signoff run signoff/adder.toml`` (extracted adder). Both printed SIGNOFF OPEN:
+       every row that failed stands in ``signoff/pending``, and all four planted faults were
+       caught.
    * - sim ca0950c
      - ``signoff sim signoff/ranzo.toml channel --corner tt`` at +10 and -19 mT on commit
        ca0950c, schematic, outside CI.
@@ -279,13 +279,11 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high R and C), ss_cold 
 Rows of the channel
 ~~~~~~~~~~~~~~~~~~~
 
-The table is written by ``doc/results_table.py`` from the values of CI 5e845b3
-(``build/signoff/ranzo/spec/values.csv``) and checked by hand against the run's logs, except
-``bias_startup``, whose row is written by the same script from ``signoff sim signoff/ranzo.toml
-startup`` at the four corners on commit 28e2ffd. Where a row runs at two fields, the cell gives
-the +10 mT figure first and the -10 mT one second. ``bias_startup`` gives the settling after supply
-ramps of 10, 1 and 0.1 us, in that order. A dash is a corner at which the row is not
-judged: ``conversion_typical``, ``noise`` and ``power`` are stated at the typical corner, the
+The table is written by ``doc/results_table.py`` from the values of CI 3c2f702
+(``build/signoff/ranzo/spec/values.csv``). Where a
+row runs at two fields, the cell gives the +10 mT figure first and the -10 mT one second.
+``bias_startup`` gives the settling after supply ramps of 10, 1 and 0.1 us, in that order. A
+dash is a corner at which the row is not judged: ``conversion_typical``, ``noise`` and ``power`` are stated at the typical corner, the
 mismatch run of ``residual_offset`` is made at tt, and the controller's rows have no process
 corner, because the flow times its own slow and fast corners (ss at -40 C and 1.60 V, ff at
 -40 C and 1.95 V).
@@ -303,146 +301,146 @@ corner, because the flow times its own slow and fast corners (ss at -40 C and 1.
      - Run
    * - ``conversion_typical`` (% of full scale)
      - -1.5 to 1.5
-     - -0.1258 / 0.1143
+     - -0.1238 / 0.1145
      - -
      - -
      - -
-     - CI 5e845b3, schematic
+     - CI 3c2f702, schematic
    * - ``conversion`` (% of full scale)
      - -1.5 to 1.5
-     - -0.1258 / 0.1143
-     - -0.04065 / 0.05341
-     - -0.08495 / 0.05945
-     - -0.1282 / 0.08884
-     - CI 5e845b3, schematic
+     - -0.1238 / 0.1145
+     - -0.04496 / 0.05483
+     - -0.09072 / 0.05655
+     - -0.1195 / 0.09259
+     - CI 3c2f702, schematic
    * - ``gain_ratio`` (%)
      - -0.3 to 0.3
      - 0
-     - 0.0927
+     - 0.0928
      - 0.0472
      - -0.0371
-     - CI 5e845b3, schematic
+     - CI 3c2f702, schematic
    * - ``test_mode`` (% of the quarter-scale code)
      - -3 to 3
-     - -0.00955
-     - 0.1465
-     - -0.0504
-     - -0.146
-     - CI 5e845b3, schematic
+     - -0.01803
+     - 0.1911
+     - -0.05899
+     - -0.07859
+     - CI 3c2f702, schematic
    * - ``noise`` (uT rms)
      - at most 200
      - 190.3
      - -
      - -
      - -
-     - CI 5e845b3, schematic
+     - CI 3c2f702, schematic
    * - ``adder_settling`` (ns)
      - at most 450
-     - 208.7
-     - 286.5
-     - 211.3
-     - 150.5
-     - CI 5e845b3, schematic
+     - 208.5
+     - 286
+     - 211.2
+     - 150.4
+     - CI 3c2f702, schematic
    * - ``power`` (mW)
      - at most 6
      - 5.187 / 5.187
      - -
      - -
      - -
-     - CI 5e845b3, schematic
+     - CI 3c2f702, schematic
    * - ``stability_differential`` (deg)
      - at least 45
      - 76.88
      - 74.61
      - 81.39
      - 76.81
-     - CI 5e845b3, schematic
+     - CI 3c2f702, schematic
    * - ``stability_common_mode`` (deg)
      - at least 45
      - 72.77
      - 68.95
      - 78.91
      - 71.23
-     - CI 5e845b3, schematic
+     - CI 3c2f702, schematic
    * - ``bias_startup`` (us)
      - at most 5
      - 0 / 0.7566 / 0.9359
      - 0 / 1.199 / 1.379
      - 0 / 1.095 / 1.229
      - 0 / 0.4755 / 0.6565
-     - signoff sim 28e2ffd, schematic
+     - CI 3c2f702, schematic
    * - ``model_agreement`` (% of full scale)
      - -0.5 to 0.5
-     - 0.1378 / -0.1502
-     - 0.07352 / -0.1295
-     - 0.1544 / -0.1361
-     - 0.1131 / -0.09742
-     - CI 5e845b3, schematic
+     - 0.1351 / -0.1501
+     - 0.0779 / -0.1309
+     - 0.1613 / -0.1339
+     - 0.1002 / -0.1057
+     - CI 3c2f702, schematic
    * - ``rh_sensitivity`` (% of the code)
      - -0.3 to 0.3
-     - 0.06821 / -0.005153
+     - 0.06899 / -0.005211
      - 0.1232 / -0.009347
-     - 0.004244 / -0.004243
-     - 0.005969 / -0.005966
-     - CI 5e845b3, schematic
+     - 0.004117 / -0.004117
+     - 0.004448 / -0.004445
+     - CI 3c2f702, schematic
    * - ``dynamic_range`` (dB)
      - at least 43
-     - 36.86 / 36.86
-     - 35.56 / 35.56
-     - 36.65 / 36.65
-     - 38.27 / 38.27
-     - CI 5e845b3, schematic
+     - 36.93 / 36.93
+     - 35.49 / 35.49
+     - 36.66 / 36.66
+     - 37.83 / 37.83
+     - CI 3c2f702, schematic
    * - ``gain_drift`` (ppm/C)
      - -10 to 10
-     - -2.918 / 1.284
+     - -2.54 / 0.6495
      - -0.5682 / 0.5677
-     - 1.064 / 0.219
-     - -0.3081 / 0.3079
-     - CI 5e845b3, schematic
+     - 1.021 / 0.2125
+     - -0.2295 / 0.2294
+     - CI 3c2f702, schematic
    * - ``logic_bench`` (checks)
      - at most 0
      - 0
      - -
      - -
      - -
-     - CI 5e845b3, configured
+     - CI 3c2f702, configured
    * - ``logic_reset`` (outputs)
      - at most 0
      - 0
      - -
      - -
      - -
-     - CI 5e845b3, configured
+     - CI 3c2f702, configured
    * - ``flow_setup`` (ns)
      - at least 0
      - 447.9
      - -
      - -
      - -
-     - CI 5e845b3, configured
+     - CI 3c2f702, configured
    * - ``flow_hold`` (ns)
      - at least 0
      - 0.293
      - -
      - -
      - -
-     - CI 5e845b3, configured
+     - CI 3c2f702, configured
    * - ``flow_routing`` (violations)
      - at most 0
      - 0
      - -
      - -
      - -
-     - CI 5e845b3, configured
+     - CI 3c2f702, configured
 
 ``residual_offset`` has no entry in the table, because two of its twelve samples gave no
-figure (see below). The other ten read from -205.0 to +271.0 uT, mean 55.0 uT and sigma
-159.4 uT, which would be 533 uT at 3 sigma against the 300 uT limit (CI 5e845b3, schematic).
+figure (see below). The other ten read from -206.6 to +267.3 uT, mean 50.8 uT and sigma
+159.9 uT, which would be 531 uT at 3 sigma against the 300 uT limit (CI 3c2f702, schematic).
 
 Notes on the rows:
 
-- ``conversion`` is met at every corner. Both ff_cold runs finished for the first time, in
-  about 74 minutes each with eight runs side by side, inside the bench's 140-minute time-out.
+- ``conversion`` is met at every corner. Both ff_cold runs took about 64 minutes each with
+  eight runs side by side, inside the bench's 140-minute time-out.
   Every decision of every whole-channel run passed the checks below.
 - ``residual_offset`` is unmet. Its bench now runs at xtrtol 3 on the comparator that holds its
   decision, and in two of the twelve samples both live bits took the same decision, because
@@ -451,7 +449,7 @@ Notes on the rows:
   after three recorded mends (the chopper reorder kept, a 2 pF integrating capacitor and a
   self-timed comparator strobe not kept), and the offset reopens on the new integrator chopper
   and the extracted adder (Offset budget, Budget by mechanism).
-- ``model_agreement`` is met at every corner. The model reads 0.10 to 0.15% of full scale
+- ``model_agreement`` is met at every corner. The model reads 0.08 to 0.16% of full scale
   larger in magnitude than the transistors, and the term behind it is not found (Model: the code
   reads about 0.13% of full scale above the transistors).
 - ``dynamic_range`` is a stretch row and gates nothing. Its noise is the noise bench's estimate
@@ -461,10 +459,11 @@ Notes on the rows:
 - ``gain_drift`` at tt uses blocks characterised again at -40 C and 125 C. At the other corners
   only the plates move with temperature, which the ratiometric loop cancels almost exactly, so
   those figures are not a drift of the blocks.
-- ``bias_startup`` is met at every corner from all three ramps. The bias was also started
-  outside CI on a grid of five device corners, both supply ends, three temperatures and three R
-  and C corners, from ramps of 0.01 to 30 us, and all 990 cases settled within 1.40 us of the
-  ramp's end (doc/notes/bias-fast-ramp-ring.md).
+- ``bias_startup`` reads the settling after supply ramps of 10, 1 and 0.1 us and is met at
+  every corner from all three. The bias was also started outside CI on a grid of five device
+  corners, both supply ends, three temperatures and three R and C corners, from ramps of 0.01 to
+  30 us, and all 990 cases settled within 1.40 us of the ramp's end
+  (doc/notes/bias-fast-ramp-ring.md).
 - ``adder_settling`` on the schematic is met at every corner; its extracted row is below.
 - The subtractor settles in 449 ns at ss_hot on its present estimated loads, inside the 450 ns
   that the adder's row sets, with no margin, and its loads are still far smaller than the drawn
@@ -564,7 +563,7 @@ a residue of more than 50 mV.
    :header-rows: 1
    :widths: 30 10 15 15 15 15
 
-   * - Figure (CI 5e845b3, schematic)
+   * - Figure (CI 3c2f702, schematic)
      - Limit
      - tt
      - ss_hot
@@ -573,15 +572,15 @@ a residue of more than 50 mV.
    * - Least control-edge margin in ``channel`` (ns)
      - at least 5
      - 9.85
-     - 12.6
-     - 14.5
-     - 7.52
+     - 12.7
+     - 14.4
+     - 7.51
    * - Least control-edge margin in ``selftest`` (ns)
      - at least 5
-     - 9.90
-     - 12.6
-     - 14.5
-     - 7.54
+     - 9.91
+     - 12.8
+     - 14.6
+     - 7.55
    * - Unresolved, late, wrongly captured or wrong decisions in ``channel``
      - none
      - none
@@ -592,7 +591,8 @@ a residue of more than 50 mV.
 Figures printed beside the rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These judge no row of their own. All are from CI 5e845b3, schematic.
+These judge no row of their own. All are from CI 3c2f702, schematic. The coil margin is the
+least over the start-up bench's three supply ramps.
 
 .. list-table::
    :header-rows: 1
@@ -627,7 +627,7 @@ These judge no row of their own. All are from CI 5e845b3, schematic.
 The drawn adder
 ~~~~~~~~~~~~~~~
 
-The adder is signed off on its own on its extracted layout. On the clone of CI 5e845b3
+The adder is signed off on its own on its extracted layout. On the clone of CI 3c2f702
 (``signoff run signoff/adder.toml``, run after the channel's sign-off) it passed DRC in
 KLayout's deck and Magic's, LVS and capacitance-only extraction (170,736 um2, 7.5 pF of wiring),
 and its planted layout fault was caught.

@@ -363,9 +363,9 @@ a line names another run, the figures are from ``signoff sim`` on the schematic 
      - serious
      - Every whole-channel bench's time-out is at least twice its slowest run with eight side
        by side: 140 minutes for ``channel`` (ff_cold takes about 65) and 80 for ``selftest``.
-     - ``conversion`` is met at ff_cold in the CI run of commit 5e845b3 (-0.128% and +0.089%),
-       each run taking about 79 minutes with the model beside it. The README gives the CI run's
-       times; the whole run took 91.6 minutes (``ci_wall_minutes`` in pending).
+     - ``conversion`` is met at ff_cold in the CI run of commit 3c2f702 (-0.119% and +0.093%),
+       each run taking about 64 minutes with the model beside it. The README gives the CI run's
+       times; the whole run took 78.1 minutes.
    * - 32
      - The subtractor's estimated wire loads are 60 times smaller than the drawn adder cell's.
      - serious
@@ -413,8 +413,8 @@ a line names another run, the figures are from ``signoff sim`` on the schematic 
      - blocking
      - The strobe and the latch's window both start at the rise of PH2, and each whole-channel
        run counts strobes left unresolved when the window closes.
-     - Every whole-channel run fails on an unresolved strobe. None was found in the CI run of
-       commit 5e845b3 at any corner, and in the comparator's own bench every strobe resolved
+     - Every whole-channel run fails on an unresolved strobe. None was found in the CI runs of
+       commits 5e845b3 and 3c2f702 at any corner, and in the comparator's own bench every strobe resolved
        within 3.1 ns at the four corners.
    * - R7
      - A chopper at ``ota_int``'s first-stage output leaves the second stage's offset
