@@ -280,10 +280,10 @@ Rows of the channel
 ~~~~~~~~~~~~~~~~~~~
 
 The table is written by ``doc/results_table.py`` from the values of CI 3c2f702
-(``build/signoff/ranzo/spec/values.csv``). Where a
-row runs at two fields, the cell gives the +10 mT figure first and the -10 mT one second.
-``bias_startup`` gives the settling after supply ramps of 10, 1 and 0.1 us, in that order. A
-dash is a corner at which the row is not judged: ``conversion_typical``, ``noise`` and ``power`` are stated at the typical corner, the
+(``build/signoff/ranzo/spec/values.csv``). Where a row runs at two fields, the cell gives the
++10 mT figure first and the -10 mT one second. ``bias_startup`` gives the settling after supply
+ramps of 10, 1 and 0.1 us, in that order. A dash is a corner at which the row is not judged:
+``conversion_typical``, ``noise`` and ``power`` are stated at the typical corner, the
 mismatch run of ``residual_offset`` is made at tt, and the controller's rows have no process
 corner, because the flow times its own slow and fast corners (ss at -40 C and 1.60 V, ff at
 -40 C and 1.95 V).

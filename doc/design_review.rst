@@ -414,8 +414,8 @@ a line names another run, the figures are from ``signoff sim`` on the schematic 
      - The strobe and the latch's window both start at the rise of PH2, and each whole-channel
        run counts strobes left unresolved when the window closes.
      - Every whole-channel run fails on an unresolved strobe. None was found in the CI runs of
-       commits 5e845b3 and 3c2f702 at any corner, and in the comparator's own bench every strobe resolved
-       within 3.1 ns at the four corners.
+       commits 5e845b3 and 3c2f702 at any corner, and in the comparator's own bench every strobe
+       resolved within 3.1 ns at the four corners.
    * - R7
      - A chopper at ``ota_int``'s first-stage output leaves the second stage's offset
        unchopped.
