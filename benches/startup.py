@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from conversion import MeasurementError, read_table
+from conversion import MeasurementError, column, read_table
 
 # window after each ramp, and the part of it that gives the final value
 WINDOW = 10e-6
@@ -17,14 +17,6 @@ BAND = 0.01
 STARTED_A = 125e-6
 COIL_REACHED_V = 0.05
 COIL_DELAY = 2e-6
-
-
-def signal(table, name):
-    """A column by its vector name, whatever its case."""
-    columns = {key.lower(): value for key, value in table.items()}
-    if name not in columns:
-        raise MeasurementError(f"column {name} missing")
-    return columns[name]
 
 
 def mean_over(time, values, start, stop):
@@ -74,8 +66,8 @@ def report(folder, ramps, out=None):
         table = read_table(os.path.join(folder, f"startup_ramp_{ramp}"))
         time = table["time"]
         ramp_end = float(ramp) * 1e-6
-        final, settle, settled = settling(time, signal(table, "i(vplate1)"), ramp_end)
-        margins.append(coil_margin(time, signal(table, "v(vdd)"), signal(table, "v(icoil)"), ramp_end))
+        final, settle, settled = settling(time, column(table, "i(VPLATE1)"), ramp_end)
+        margins.append(coil_margin(time, column(table, "v(VDD)"), column(table, "v(ICOIL)"), ramp_end))
         state = "settled" if settled else "not settled in the window"
         print(f"startup: {ramp} us ramp, plate current {final * 1e6:.1f} uA, {state}", file=out)
         print(f"settle_us = {settle * 1e6:.4g}", file=out)

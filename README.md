@@ -41,7 +41,7 @@ The full table, with every row at every corner and the run behind each figure, i
 | Controller setup / hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 447.9 / 0.29 | | | |
 | Controller detailed-route violations | 0 | 0 | | | |
 
-Figures in bold miss their row; the stretch rows gate nothing. The bias settling row judges supply ramps of 10, 1 and 0.1 us at every corner. Outside CI the bias also started from every ramp of 0.01 to 30 us on a grid of 990 cases over process, supply, temperature and R and C corners (doc/notes/bias-fast-ramp-ring.md). The commits after 3c2f702 change only documents, `signoff/pending` and comments in `circuits/bias.spice` and `benches/crossings.limits.toml`; the whole CI was not run again on them. Every whole-channel run also checks every decision: no D edge later than 50 ns after a strobe, no strobe unresolved when the comparator's window closes, the decision held by the integrator equal to the controller's capture, and no decision against a residue over 50 mV. None was found in any run above. The model's gain drift characterises the blocks again at -40 and 125 C only at tt; at the other corners only the plates move with temperature. The residual offset is the worse of mean plus and minus 3 sigma over 12 mismatch samples at tt, each reading 2 live bits. In two samples (2 and 10) both bits took the same decision, because the reworked start-up lets the first strobe decide on a live integration, so those samples give no figure and the row is not measured; its best figure so far is 407.8 uT (commit 5f0029e), after three recorded mends (`doc/offset_budget.rst`).
+Figures in bold miss their row; the stretch rows gate nothing. The bias settling row judges supply ramps of 10, 1 and 0.1 us at every corner. Outside CI the bias also started from every ramp of 0.01 to 30 us on a grid of 990 cases over process, supply, temperature and R and C corners (doc/notes/bias-fast-ramp-ring.md). The commits after 3c2f702 change only documents, `signoff/pending`, comments in `circuits/bias.spice` and `benches/crossings.limits.toml`, and `benches/startup.py` and two test files, which now share existing helpers with no change in the figures (`signoff sim` of `startup` at ff_cold reads the same); the whole CI was not run again on them. Every whole-channel run also checks every decision: no D edge later than 50 ns after a strobe, no strobe unresolved when the comparator's window closes, the decision held by the integrator equal to the controller's capture, and no decision against a residue over 50 mV. None was found in any run above. The model's gain drift characterises the blocks again at -40 and 125 C only at tt; at the other corners only the plates move with temperature. The residual offset is the worse of mean plus and minus 3 sigma over 12 mismatch samples at tt, each reading 2 live bits. In two samples (2 and 10) both bits took the same decision, because the reworked start-up lets the first strobe decide on a live integration, so those samples give no figure and the row is not measured; its best figure so far is 407.8 uT (commit 5f0029e), after three recorded mends (`doc/offset_budget.rst`).
 
 The comparator now decides once at the start of PH2 and holds its decision until the next strobe (doc/notes/comparator-decision-window.md), and the controller follows the plan's modes and limits (TEST and WSEL through two phase-2 flip-flops taken at a bit boundary, OVR of the window that DONE closes, saturated windows of 128 bits or more shorted once). `make sweep` at tt on commit ca0950c reads within 0.34% of full scale from -19 to +19 mT, and every one of its 144 decisions has the sign of the residue before it (`doc/transfer.rst`). The model runs inside every `channel` run from block characterisations made at the same corner (`model/README.md`), and reads about 0.13% of full scale above the transistors at tt for a reason not yet found (doc/notes/model-gain-gap.md).
 
